@@ -1,0 +1,162 @@
+vddl_loss: every switch off after VDDL is lost, and none on at power-up without VDDL
+.include cells/budpadguard.spice
+.include cells/pad_core.spice
+.include benches/sar_network.spice
+
+.param swing = 1 rate = 200k
+
+* run selection, set by the loop below
+Vnormal KNORMAL 0 1
+Vstep KSTEP 0 0
+Vramp KRAMP 0 0
+Vfast KFAST 0 1
+Vslow KSLOW 0 0
+Vhold KHOLD 0 0
+Vfloat KFLOAT 0 0
+
+* VDD: 2 us start-up, a 10 ns step at 1 us, or a 100 us ramp, through 0.1 ohm
+Vvddnormal VDDNORMAL 0 PWL(0 0 2u {vdd})
+Vvddstep VDDSTEP 0 PWL(0 0 1u 0 1.01u {vdd})
+Vvddramp VDDRAMP 0 PWL(0 0 100u {vdd})
+Bvdd VDDSRC 0 V = V(VDDNORMAL) * V(KNORMAL) + V(VDDSTEP) * V(KSTEP) + V(VDDRAMP) * V(KRAMP)
+Rvdd VDDSRC VDD 0.1
+Vsar VSAR 0 PWL(0 0 2u {vdd})
+
+* VDDL: up at 3 us, then lost at 20 us in 1 us or in 1 ms, or left floating
+Vcorefast COREFAST 0 PWL(0 0 3u 0 3.5u {vddl} 20u {vddl} 21u 0)
+Vcoreslow CORESLOW 0 PWL(0 0 3u 0 3.5u {vddl} 20u {vddl} 1020u 0)
+Vcorehold COREHOLD 0 PWL(0 0 3u 0 3.5u {vddl})
+Bcore CORESRC 0 V = V(COREFAST) * V(KFAST) + V(CORESLOW) * V(KSLOW) + V(COREHOLD) * V(KHOLD)
+Rcore CORESRC CORESW 1
+Bopen OPEN 0 V = 1 - V(KFLOAT) * u(time - 20u)
+Sfloat CORESW VDDL OPEN 0 supply_switch
+.model supply_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+* core domain on VDDL: decoupling and the leakage of the unpowered logic
+Ccore VDDL 0 100p
+Rleak VDDL 0 100k
+
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL 0 budpadguard
+
+* SAR network tracking, so that AOUT follows only while a channel is on
+Xsar AOUT TRACK CAP VSAR 0 sar_network
+Rtrack VSAR TRACK 100
+
+* pad 0 carries a 200 kHz sine behind 1 kohm, the others sit at mid-supply
+Bpad0 PADSRC 0 V = V(VDD) / 2 + {swing} * sin(2 * pi * {rate} * time) * V(VDD) / {vdd}
+Rpad0 PADSRC PAD0 1k
+Bmid MID 0 V = V(VDD) / 2
+Rpad1 MID PAD1 1k
+Rpad2 MID PAD2 1k
+Rpad3 MID PAD3 1k
+
+* channel 0 and test mode selected by core logic on VDDL
+Rsel0 VDDL SEL0 1k
+Rsel1 SEL1 0 1k
+Rsel2 SEL2 0 1k
+Rsel3 SEL3 0 1k
+Rtest VDDL TEST 1k
+
+* tester lines idle at mid-supply, so a line left alone does not drift
+Rforce FORCE MID 10meg
+Cforce FORCE 0 5p
+Rsense SENSE MID 10meg
+Csense SENSE 0 5p
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(VDD) v(VDDL) v(PAD0) v(AOUT) v(SENSE) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
++ v(xdut.testh) v(xdut.rstb)
+
+* results gathered across runs; made before the first analysis so that they live in const
+let lead = vector(3) * 0 + 1000
+let verdict = vector(3)
+let peaks = vector(2) * 0 + 1000
+let run = 0
+
+* VDDL lost in 1 us, left floating, lost in 1 ms
+while const.run < 3
+  if const.run = 1
+    alter vfast dc = 0
+    alter vhold dc = 1
+    alter vfloat dc = 1
+    tran 5n 60u uic
+  end
+  if const.run = 2
+    alter vhold dc = 0
+    alter vfloat dc = 0
+    alter vslow dc = 1
+    tran 20n 1050u uic
+  end
+  if const.run = 0
+    tran 5n 40u uic
+  end
+
+  let last = time[length(time) - 1]
+  let half = v(VDD)[length(time) - 1] / 2
+  meas tran loss when v(VDDL)=0.6 fall=1
+  meas tran channel_off when v(xdut.en0)=$&half fall=1
+  meas tran test_off when v(xdut.testh)=$&half fall=1
+  let const.lead[const.run] = (max(channel_off, test_off) - loss) * 1e6
+
+  * on before the loss: AOUT and SENSE follow the pad's sine
+  meas tran pad_before pp v(PAD0) from=10u to=20u
+  meas tran aout_before pp v(AOUT) from=10u to=20u
+  meas tran sense_before pp v(SENSE) from=10u to=20u
+  * off at the end: AOUT and SENSE no longer follow, both enables low
+  let start = last - 5u
+  meas tran pad_after pp v(PAD0) from=$&start to=$&last
+  meas tran aout_after pp v(AOUT) from=$&start to=$&last
+  meas tran sense_after pp v(SENSE) from=$&start to=$&last
+  let enable_end = max(v(xdut.en0)[length(time) - 1], v(xdut.testh)[length(time) - 1])
+  let was_on = (aout_before gt 0.8 * pad_before) and (sense_before gt 0.8 * pad_before)
+  let now_off = (aout_after lt 0.05 * pad_after) and (sense_after lt 0.05 * pad_after) and (enable_end lt 0.1 * half)
+  let const.verdict[const.run] = was_on and now_off
+  let const.run = const.run + 1
+end
+
+* power-up without VDDL: 10 ns step, then 100 us ramp
+alter vslow dc = 0
+alter vnormal dc = 0
+alter vstep dc = 1
+tran 1n 20u uic
+let enables = max(max(max(v(xdut.en0), v(xdut.en1)), max(v(xdut.en2), v(xdut.en3))), v(xdut.testh))
+let const.peaks[0] = vecmax(enables)
+let step_rstb = vecmax(v(xdut.rstb))
+
+alter vstep dc = 0
+alter vramp dc = 1
+tran 20n 120u uic
+let enables = max(max(max(v(xdut.en0), v(xdut.en1)), max(v(xdut.en2), v(xdut.en3))), v(xdut.testh))
+let const.peaks[1] = vecmax(enables)
+let ramp_rstb = vecmax(v(xdut.rstb))
+
+* figures
+* A switch that is already off when VDDL crosses 0.6 V counts as no delay.
+let lead = const.lead
+let fast_us = lead[0]
+let float_us = lead[1]
+let slow_us = lead[2]
+echo "off_lead_fast_us = $&fast_us"
+echo "off_lead_float_us = $&float_us"
+echo "off_lead_slow_us = $&slow_us"
+let worst_lead = vecmax(lead)
+let off_time = max(worst_lead, 0)
+echo "off_time_us = $&off_time"
+let verdict = const.verdict
+let all_off = vecmin(verdict)
+echo "all_off = $&all_off"
+
+let peaks = const.peaks
+let step_peak = peaks[0]
+let ramp_peak = peaks[1]
+echo "powerup_step_enable_v = $&step_peak"
+echo "powerup_ramp_enable_v = $&ramp_peak"
+echo "powerup_step_rstb_v = $&step_rstb"
+echo "powerup_ramp_rstb_v = $&ramp_rstb"
+* no hv gate turns on below 0.4 V at any corner
+let powerup_on = vecmax(peaks) gt 0.4
+echo "powerup_on = $&powerup_on"
+.endc
+.end

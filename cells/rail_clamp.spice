@@ -1,0 +1,28 @@
+* RC-triggered rail clamp
+
+.subckt rail_clamp VDD VSS
+* 1.64 Mohm and 2.65 pF: 4.35 us typical, 2.33 us at ff and 125 C
+xtimer_resistor VDD timer VSS rhigh w=0.5u l=50u b=9
+xtimer_capacitor timer VSS cap_cmim w=42u l=42u
+
+* first inverter, pfet four times wide so it trips a little above VDD/2
+xp1 first timer VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+xn1 first timer VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* Once the first inverter flips, this pfet pulls the timer to VDD. Without it the
+* clamps chatter at turn-off, since the rail rises as they let go and lifts the trip point.
+* 1 um at 1 um long: weak enough that the first inverter wins the race at power-up
+xlatch timer first VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+
+* second inverter, 16 um pfet: drives the 280 um of the last stage in about 1 ns
+xp2 second first VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2
+xn2 second first VSS VSS sg13_hv_nmos w=8u l=0.6u ng=1
+
+* 240 um pfet: about 7 pF of clamp gate to the rail in under 1 ns
+xp3 gate second VDD VDD sg13_hv_pmos w=240u l=0.5u ng=24
+* 40 um nfet: holds the clamp gate at VSS against drain coupling
+xn3 gate second VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4
+
+* 2000 um: 0.33 A at 3.0 V with its gate at the rail, one of four clamps sharing 1.33 A
+xclamp VDD gate VSS VSS sg13_hv_nmos w=2000u l=0.6u ng=200
+.ends rail_clamp

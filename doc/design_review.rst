@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of budpadguard was reviewed before design work by reading and hand calculation, and a
+second set of cases was raised later against the plan and the specification. Each fault that held
+is listed here with its failing case, its severity, the fix taken in the circuit and the bench or
+row that covers it. Rows named in the last column are in ``signoff/budpadguard.toml``; a row that
+is not met yet stands in ``signoff/pending`` with its best figure.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Diode continuity test with the pad open and 100 uA forced: pad and SENSE sit about 0.6 V
+       past a rail, the unselected sense switches and the off channels' S2 reach threshold, the
+       sense error grows to several mV and up to 45% of the forced current bypasses the diode.
+     - blocker
+     - Every switch on a shared line keeps its off pfet gate and n-well at the higher of VDD
+       and the line and its off nfet gate at the lower of VSS and the line. Each sense tap
+       sits behind its own rppd and small pair.
+     - ``test_sense`` (pad held at 0.2 V, VDD/2, VDD-0.2 V and open, both polarities), own
+       row ``test_open_diode_current``
+   * - R2
+     - The clamp gate is driven from the rail it clamps, so its gate voltage equals its drop;
+       one clamp alone would need about 9,000 um and four of them would leak 37 uA at ff, 125 C.
+     - major
+     - All four clamps share the discharge through rails under 0.1 ohm between cells; each clamp
+       is sized for 0.33 A at 3.0 V with its gate at the rail and leaks at most 1.5 uA at ff,
+       125 C.
+     - ``hbm_ps`` and ``hbm_nd`` zap the far end pad and print each clamp's peak current;
+       own rows ``clamp_drop`` and ``clamp_leakage``
+   * - R3
+     - VDDL is lost while a channel and TEST are selected: the level shifter latches hold and the
+       switches stay on.
+     - major
+     - A VDDL-present detector in the VDD domain resets every level shifter below about 0.6 V of
+       VDDL and draws at most 0.1 uA with VDDL present.
+     - own rows on the ``vddl_loss`` bench
+   * - R4
+     - THD at ss, -40 C, 3.0 V: the pfet's back bias at mid-swing leaves 0.3 V of overdrive and
+       the switch resistance changes by 340 to 390 ohm over the swing.
+     - major
+     - The S1 and S2 pfet wells follow the signal while the channel is on; each switch is held
+       to 30 ps of resistance change times its added capacitance.
+     - ``thd`` at every corner, own rows ``thd_slow_hot`` and ``channel_drc``
+   * - R5
+     - Judged on the kit's PSP cards alone, a gated junction carries almost no forward current at
+       discharge levels (a substrate network of tens to hundreds of ohms sits in series with each
+       junction), so the discharge rows would fail for a reason that is the model's.
+     - blocker
+     - Across each primary, secondary and sense-tap junction the pad core places a diode with the
+       DC terms of the kit's forward-fitted ESD model at the drawn junction area and no charge
+       terms; capacitance and leakage stay with PSP. Junctions of at least 270 um2 (p+) and
+       193 um2 (n+).
+     - ``diode`` bench (PSP alone, kit model alone, both, at 10 mA, 100 mA and 1.33 A), own rows
+       ``diode_up_drop`` and ``diode_down_drop``
+   * - R6
+     - Pin-to-pin discharge: two pads end up about 8 V apart and the sense switches link them
+       through SENSE, so one switch sees about 6.8 V drain to source.
+     - major
+     - Sense taps behind their own rppd and pair; a stress figure in every discharge bench.
+     - ``stress_v`` in every discharge bench, at most 5.0 V
+   * - R7
+     - Level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V: the input nfet has 0.27 V of overdrive
+       against a stronger latch pfet and may not flip.
+     - major
+     - Pull-down sized for twice the ratio needed at that point.
+     - own row ``level_shifter_delay`` at ss with VDD 3.6 V
+   * - R8
+     - One instance a finger made the clamps about 3,700 instances and one discharge run about an
+       hour.
+     - major
+     - Every device is one kit instance with ng fingers.
+     - ``diode`` bench: ng=N against N repeated instances, own row ``diode_fingers``; CPU times
+       in the README
+   * - R9
+     - rhigh's -2300 ppm/K widens the timer's spread to 0.54x to 1.6x, so a typical tau of 3 us
+       gives under 1.2 us of on-time at ff, 125 C.
+     - minor
+     - Typical tau of at least 4.2 us.
+     - ``clamp_on`` at every corner, own row ``ramp_timer_lag``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - PS and ND discharges put the full pad voltage (about 5.8 V) from drain to source across a
+       primary whose drain is the pad and whose source is the rail. That exceeds the hv devices'
+       5.3 V drain-source breakdown, and the models have neither avalanche nor snapback, so a
+       narrow primary could snap back unseen.
+     - major
+     - Source and drain of each primary are both tied to the pad, with the gate held at its own
+       rail through rppd, so no drain-source path remains. The primaries are judged on their gate
+       oxide and junction voltages instead.
+     - own rows ``primary_oxide`` and ``primary_junction`` in the discharge benches

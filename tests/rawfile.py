@@ -1,0 +1,18 @@
+"""Writes small ngspice-style binary raw files for the measurement tests."""
+
+import numpy as np
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if name == "time" else "voltage"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Binary:")
+    data = np.column_stack([np.asarray(vectors[n], dtype="<f8") for n in names])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\n").encode())
+        handle.write(data.tobytes())

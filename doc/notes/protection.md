@@ -1,0 +1,43 @@
+# Protection design notes
+
+Each pad cell holds two gated junctions (p+ to VDD and n+ to VSS), a 300 ohm rppd to the channel with a small pair behind it, a 1.5 kohm sense tap with its own pair, and an RC-triggered rail clamp. The junctions are hv transistors with source and drain both on the pad and the gate tied to its own rail through about 2 kohm of rppd, so no device has a drain-source path between pad and rail. A kit ESD diode model with its charge terms zeroed sits across every junction in the pad core, because the hv PSP cards cannot carry forward current at discharge levels (see below).
+
+| Part | Size | Figure (tt, 27 C) |
+|---|---|---|
+| diode_up | 24 um in 4 fingers, 270 um2 of p+ | 2.43 V at 1.33 A, 0.159 pF at VDD/2 |
+| diode_down | 24 um in 4 fingers, 195 um2 of n+ | 2.43 V at 1.33 A, 0.135 pF at VDD/2 |
+| secondary | rppd 6 um by 6.7 um, pair 20 um2 and 16 um2 | 0.031 pF with INT open |
+| sense_tap | rppd 2 um by 11.3 um, pair 10 um2 and 8 um2 | 0.016 pF with TAP open |
+| rail_clamp | 2000 um at L 0.6 um, timer 1.64 Mohm and 2.65 pF | 1.99 V at 0.33 A, on for 3.25 us |
+
+The diode drops are from the diode testbench with the PSP transistor and the forward model together. Capacitances are small-signal at 1 MHz, and the pad core adds an estimated 30 fF of pad wiring.
+
+## Rail clamp
+
+The timer holds the first inverter's input low for about 0.75 tau after a fast rise of VDD, and three inverters then hold the 2000 um nfet on. The clamp stays on for 3.25 us at tt, 1.83 us at ff and 125 C, and 4.97 us at ss and -40 C after a 10 ns step to 3.3 V with the other three clamps of the macro on the same rail. R times C is 4.35 us typical. rhigh moves it to 2.33 us at ff and 125 C and to 6.95 us at ss and -40 C.
+
+A weak pfet from VDD to the timer, gated by the first inverter's output, snaps the timer to VDD once the first inverter flips. While the chip is powered it also holds the timer at VDD with a time constant of about 30 ns, so a 0.3 V step of VDD in 1 ns leaves the clamp gate below 10 mV at tt.
+
+## Junction models
+
+The hv PSP cards put a substrate network in series with each junction, so the drawn transistor alone drops 294 V (p+) and 529 V (n+) at 1.33 A in DC. The kit's diodevdd_mod and diodevss_mod at the drawn areas drop 2.44 V at the same current, and esd_fwd_p and esd_fwd_n carry their DC terms with cj0 and tt set to zero. With both in parallel the forward model carries nearly all the current and PSP keeps the capacitance and leakage.
+
+An ng=4 instance and four single-finger instances of the same primary transistor differ by 63% in forward drop when PSP is alone. The cards scale the well and bulk resistances as ng/w for the whole instance, which gives an ng=N instance N times the resistance of N separate fingers in parallel (125 ohm more for the pfet and 250 ohm more for the nfet, which is exactly the offset seen at 10 mA). With the forward model across them the two forms differ by 0.42%, and the clamp transistor's channel current agrees within 0.01%. The extracted core should therefore keep the forward models at the pad-core level, whatever way the extractor splits the fingers.
+
+## Design failures met
+
+Clamp chatter at turn-off. With four clamps on a rail fed through 0.1 ohm, VDD sat at 3.02 V while the clamps were on and rose to 3.3 V as they let go. That lifted the first inverter's trip point by about 0.16 V above the timer, so the clamps turned on and off again for about 1 us, and one run took 24,000 time points instead of 3,000. The latch pfet on the timer fixed it, and the gate now falls once.
+
+Timer lag against on-time. A first cut with a 45 um capacitor gave 0.29 V of timer lag during the 100 us ramp at ss and -40 C, and a 41 um capacitor brought R times C to 4.14 us, below the 4.2 us floor. A 42 um capacitor gives 4.35 us and 0.245 V of lag.
+
+Residual current in the secondary rppd. In a 2 kV positive discharge the 300 ohm resistor carries about 5.2 mA at 27 C, and more with the lower rppd of the fast corner. The resistor was widened from 5 um to 6 um, which allows 7.2 mA at 1.2 mA/um.
+
+Early pad peak. In the first 2 ns of a discharge, while the clamp gate is still rising, the pad reached 6.05 V at ss and 125 C. Doubling the second and last inverters (last pfet 120 um to 240 um) brought it to 5.88 V. After 2 ns the pad stays near 5.2 V at that corner.
+
+## Simulation traps
+
+The kit's diode corner library already loads its ESD models, so including sg13g2_esd.lib again only redefines its subcircuits with warnings. The forward models need only cells/esd_forward.lib.
+
+With reltol=1e-4 a 2 kV discharge into four pad cores stopped with "timestep too small" at the switch's 0.15 ns edge (at ss and 125 C), on a node inside an rppd. Adding abstol=1e-10 let it run, and the result at tt matched the run at the default reltol.
+
+The clamp drop is measured with the timer held at VSS through a source on the inner node, so the cell's own inverters drive the gate to the drain, as in a discharge.
