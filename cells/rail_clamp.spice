@@ -6,17 +6,23 @@ xtimer_resistor VDD timer VSS rhigh w=0.5u l=50u b=9
 xtimer_capacitor timer VSS cap_cmim w=42u l=42u
 
 * first inverter, pfet four times wide so it trips a little above VDD/2
-xp1 first timer VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
-xn1 first timer VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* 16 um: keeps the second stage's 48 um of gate within 1 V of the rail
+* while it rises at 5 V/ns in a discharge
+xp1 first timer VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2
+* 4 um: a quarter of the pfet, for the trip point
+xn1 first timer VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 
 * Once the first inverter flips, this pfet pulls the timer to VDD. Without it the
 * clamps chatter at turn-off, since the rail rises as they let go and lifts the trip point.
 * 1 um at 1 um long: weak enough that the first inverter wins the race at power-up
 xlatch timer first VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 
-* second inverter, 16 um pfet: drives the 280 um of the last stage in about 1 ns
+* second inverter
+* 16 um: drives the 280 um of the last stage off in about 1 ns
 xp2 second first VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2
-xn2 second first VSS VSS sg13_hv_nmos w=8u l=0.6u ng=1
+* 32 um: pulls its output down against the last pfet's 240 um of gate, which
+* couples it up while the rail rises at 5 V/ns in a discharge
+xn2 second first VSS VSS sg13_hv_nmos w=32u l=0.6u ng=4
 
 * 240 um pfet: about 7 pF of clamp gate to the rail in under 1 ns
 xp3 gate second VDD VDD sg13_hv_pmos w=240u l=0.5u ng=24

@@ -8,13 +8,15 @@ Each pad cell holds two gated junctions (p+ to VDD and n+ to VSS), a 300 ohm rpp
 | diode_down | 24 um in 4 fingers, 195 um2 of n+ | 2.43 V at 1.33 A, 0.135 pF at VDD/2 |
 | secondary | rppd 6 um by 6.7 um, pair 20 um2 and 16 um2 | 0.031 pF with INT open |
 | sense_tap | rppd 2 um by 11.3 um, pair 10 um2 and 8 um2 | 0.016 pF with TAP open |
-| rail_clamp | 2000 um at L 0.6 um, timer 1.64 Mohm and 2.65 pF | 1.99 V at 0.33 A, on for 3.25 us |
+| rail_clamp | 2000 um at L 0.6 um, timer 1.64 Mohm and 2.65 pF | 1.99 V at 0.33 A, on for 3.20 us |
 
 The diode drops are from the diode testbench with the PSP transistor and the forward model together. Capacitances are small-signal at 1 MHz, and the pad core adds an estimated 30 fF of pad wiring.
 
 ## Rail clamp
 
-The timer holds the first inverter's input low for about 0.75 tau after a fast rise of VDD, and three inverters then hold the 2000 um nfet on. The clamp stays on for 3.25 us at tt, 1.83 us at ff and 125 C, and 4.97 us at ss and -40 C after a 10 ns step to 3.3 V with the other three clamps of the macro on the same rail. R times C is 4.35 us typical. rhigh moves it to 2.33 us at ff and 125 C and to 6.95 us at ss and -40 C.
+The timer holds the first inverter's input low for about 0.75 tau after a fast rise of VDD, and three inverters then hold the 2000 um nfet on. The clamp stays on for 3.20 us at tt, 1.81 us at ff and 125 C, and 5.16 us at ss and -40 C after a 10 ns step to 3.3 V with the other three clamps of the macro on the same rail. R times C is 4.35 us typical. rhigh moves it to 2.33 us at ff and 125 C and to 6.95 us at ss and -40 C.
+
+The first two inverters are sized for the first nanosecond of a discharge rather than for the timer. The first is 16 um and 4 um, and the second has a 32 um nfet, twice its pfet, because the last stage's 240 um pfet couples the second inverter's output up with the rail. The first inverter keeps the 4 to 1 ratio, so its trip point stays and the on-time moved by 4% at most.
 
 A weak pfet from VDD to the timer, gated by the first inverter's output, snaps the timer to VDD once the first inverter flips. While the chip is powered it also holds the timer at VDD with a time constant of about 30 ns, so a 0.3 V step of VDD in 1 ns leaves the clamp gate below 10 mV at tt.
 
@@ -33,6 +35,10 @@ Timer lag against on-time. A first cut with a 45 um capacitor gave 0.29 V of tim
 Residual current in the secondary rppd. In a 2 kV positive discharge the 300 ohm resistor carries about 5.2 mA at 27 C, and more with the lower rppd of the fast corner. The resistor was widened from 5 um to 6 um, which allows 7.2 mA at 1.2 mA/um.
 
 Early pad peak. In the first 2 ns of a discharge, while the clamp gate is still rising, the pad reached 6.05 V at ss and 125 C. Doubling the second and last inverters (last pfet 120 um to 240 um) brought it to 5.88 V. After 2 ns the pad stays near 5.2 V at that corner.
+
+Device stress in the first nanosecond. In a 2 kV PS discharge at ss and 125 C the S1 nfet of the zapped pad's channel saw 5.29 V from drain to bulk at 0.85 ns (5.31 V on the secondary up pfet in ND). The rail had risen to 4.57 V before the clamp gate passed 1.5 V, and INT sits one secondary diode above the rail. The 4 um first inverter lagged the rail by more than 1 V, and the 8 um second-stage nfet lost to the coupling through the last pfet's gate, so the second inverter's output rose with the rail to 2.3 V before it fell. An 8.4 pF MIM between the rails in each pad cell only brought the figure to 5.20 V: the driver switches on the rail's voltage, not on its slope, so a slower rise only moved the peak later. The 32 um second-stage nfet alone gave 4.98 V, and with the 16 um first inverter the figure is 4.39 V (PS) and 4.42 V (ND), with the early pad peak down from 5.82 V to 4.88 V.
+
+Clamp current at the bottom of the supply ramp. With the stronger second stage, the clamp gate follows VDD near 0.39 V at ff and 125 C, where the inverters are still in subthreshold and the first has not yet decided, and the ramp current peaks at 0.21 mA there (0.021 mA before). A first inverter of 16 um and 16 um removed the bump but cut the on-time at ff and 125 C from 1.81 us to 1.24 us, and 16 um and 8 um gave 0.088 mA and 1.50 us. The 4 to 1 ratio stays, since 0.21 mA is far below the 5 mA row and the on-time is the harder margin.
 
 ## Simulation traps
 
