@@ -1,6 +1,5 @@
 test_sense: sense error against pad 0 with 100 uA forced either way, pad held and open
 .include cells/budpadguard.spice
-.include cells/pad_core.spice
 .include benches/sar_network.spice
 
 * supplies ramp from zero, so every latch starts from the detector's reset

@@ -8,12 +8,12 @@ xinvp inb IN VDDL VDDL sg13_hv_pmos w=2u l=0.5u ng=1
 xinvn inb IN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * cross-coupled latch
-* 0.3 um / 1 um: weak pull-ups, about 20 uA at full gate drive
+* 0.3 um / 1 um: weak pull-ups, a few tens of uA at full gate drive
 xlatchp latch latchb VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1
 xlatchpb latchb latch VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1
 
 * pull-downs
-* 4 um: twice the 2 um that pulls a node to mid-rail against a fully-on pull-up
+* 4 um: twice the 1.85 um that pulls a node to mid-rail against a fully-on pull-up
 * at ss, -40 C, VDD 3.6 V, VDDL 1.08 V
 xpulln latch IN armed VSS sg13_hv_nmos w=4u l=0.6u ng=1
 xpullnb latchb inb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
@@ -23,16 +23,22 @@ xarm armed RSTB VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 * reset
 * While RSTB is low the pull-down side is cut off and latchb is held low,
 * so the outputs stay off whatever IN does, also with VDDL absent.
-* 1 um / 0.5 um: a small inverter drives one 2 um gate
+* 1 um / 0.5 um: a small inverter drives the 2 um clear gate and the output NOR
 xrstp rst RSTB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xrstn rst RSTB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
-* 2 um: overpowers the 0.3 um pull-up at full gate drive by ten times
+* 2 um: many times the 0.3 um pull-up, so the reset wins in any state
 xclear latchb rst VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 
-* output buffers
-* 2 um / 1 um: drive the channel's gate drivers and the test switches' logic, tens of fF
-xoutp OUT latch VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* outputs
+* OUT is a NOR of the latch node and the reset, so it stays low while a fast VDD step
+* outruns the weak latch pull-ups; OUTB is high in reset anyway.
+* 4 um series pfets, 1 um nfets: the drive of a 2 um / 1 um inverter into the channel's
+* gate drivers and the test switches' logic, tens of fF
+xoutpr outpull rst VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+xoutp OUT latch outpull VDD sg13_hv_pmos w=4u l=0.5u ng=1
 xoutn OUT latch VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+xoutnr OUT rst VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* 2 um / 1 um: same load as OUT
 xoutbp OUTB latchb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 xoutbn OUTB latchb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 

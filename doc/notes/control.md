@@ -1,0 +1,66 @@
+# Control and test switch notes
+
+The select and test inputs arrive at VDDL from core logic. Each goes through its own level shifter, whose complementary outputs drive a channel's gate drivers and the test switches' logic at VDD. One VDDL-present detector resets every shifter while VDDL is missing, so every channel and test switch is off at power-up without VDDL and after VDDL is lost. The test switches tie the selected pad to FORCE and SENSE and stay off when a line is driven past a rail in a diode continuity test.
+
+## Level shifter
+
+A cross-coupled pair of weak pfets (0.3 um by 1 um) is pulled down by two 4 um nfets, one driven by IN and one by an inverter on VDDL. The worst crossing is ss, -40 C, VDD 3.6 V and VDDL 1.08 V, where a pull-down driven at VDDL has about 0.25 V of overdrive against a fully-on pfet. A DC sweep there showed that 1.85 um pulls the latch node to mid-rail, so 4 um gives twice the needed ratio. While RSTB is low a series nfet cuts the IN side off and a 2 um nfet holds the other side low, so OUT is low and OUTB high whatever IN does. OUT is a NOR of the latch node and the reset, so a fast VDD step cannot lift it before the latch settles.
+
+| Corner | Delay, worst edge | Static current |
+|---|---|---|
+| tt, 3.3 V, VDDL 1.2 V | 2.43 ns | 1.3 pA |
+| ss, -40 C, 3.0 V, VDDL 1.08 V | 3.53 ns | under 0.1 pA |
+| ss, -40 C, 3.6 V, VDDL 1.08 V | 3.64 ns | under 0.1 pA |
+| ff, 125 C, 3.6 V, VDDL 1.32 V | 2.35 ns | 0.8 nA |
+
+The delay is from the select input (driven at VDDL through 2 kohm with 0.5 ns edges) to OUT crossing VDD/2, with one channel and one test switch as the load.
+
+## VDDL detector
+
+An nfet gated by VDDL (0.5 um by 1 um) pulls a sense node low against a 0.3 um by 200 um pfet whose gate is also on VDDL. The long load keeps the static current at 20 to 60 nA at every corner, and with VDDL gone it charges the sense node in a few microseconds. A weak pfet from VDD, on while VDDL is judged absent, gives about 0.25 V of hysteresis. A 220 fF MIM capacitor from VDD to the sense node makes a 10 ns VDD step start the detector in the absent state.
+
+| Corner | VDDL falling trip | VDDL rising trip | Static current |
+|---|---|---|---|
+| tt, 3.3 V | 0.57 V | 0.82 V | 37 nA |
+| ss, -40 C, 3.0 V | 0.66 V | 0.87 V | 22 nA |
+| ss, -40 C, 3.6 V | 0.69 V | 0.91 V | 62 nA |
+| ff, 125 C, 3.6 V | 0.44 V | 0.72 V | 47 nA |
+| ff, 125 C, 3.0 V | 0.40 V | 0.67 V | 20 nA |
+
+The trips follow the nfet threshold, which is what the shifters' pull-downs need as well. The rising trip stays 0.17 V below the lowest VDDL at its worst.
+
+## Loss of VDDL and power-up
+
+The whole macro is powered with channel 0 and test mode selected while pad 0 carries a 200 kHz sine. VDDL then falls to zero in 1 us, or its supply is disconnected and the core domain's 100 pF and 100 kohm let it decay. The time is counted from VDDL falling through 0.6 V to both the channel 0 and the TEST shifter outputs falling through VDD/2. Afterwards neither AOUT nor SENSE follows the pad.
+
+| Corner | 1 us fall | Floating | Power-up enable peak, 10 ns step | 100 us ramp |
+|---|---|---|---|---|
+| tt | 2.2 us | 2.9 us | 0.09 VDD | under 1e-6 VDD |
+| ss | 2.4 us | 2.2 us | 0.20 VDD | under 1e-6 VDD |
+| ff | 2.2 us | 5.5 us | 0.05 VDD | under 1e-6 VDD |
+
+The enable peaks count only while VDD is above 1.5 V, because below it every node of the unpowered logic sits near VDD/2 by capacitive division and no hv switch can pass a mid-supply signal.
+
+A 1 ms fall of VDDL was run with an earlier version of the bench, with 20 ns (tt) and 50 ns (ff) time steps. At tt the switches were off 1.8 us before VDDL reached 0.6 V; at ff and 125 C they were off 103 us after it, when VDDL reached the 0.44 V trip. The delay after 0.6 V is the time the fall takes to reach the trip, so a slow fall is bounded by the trip and not by the detector's response.
+
+## Test switch
+
+An hv transmission gate (8 um nfet, 16 um pfet) is on when TEST and SEL are both high. Two cascaded pairs of small pfets pick the highest of VDD, A and B for the pfet well and its off gate, and two pairs of nfets pick the lowest of VSS, A and B for the nfet's off gate, so a line past one rail never connects to the other line. The pfet gate is driven by a latch whose pull-ups sit on that highest node, and the nfet gate by a latch whose pull-downs sit on the lowest, so neither draws static current from a line past a rail. A diode-connected transistor and a MOS capacitor keep each of these nodes near its rail when no pair conducts.
+
+Within a threshold of a rail neither pair conducts, so the off gate floats there. The keepers hold it inside a threshold of the rail, and a switch turned off with its line 0.2 V from a rail leaks a few nA for some microseconds afterwards. A line has to be more than a threshold past the rail before the pair drives the off gate with it, which the continuity test reaches (0.46 to 0.65 V past the rail with the pad open).
+
+On-resistance at ss is 216 ohm at 0.2 V, 650 ohm at mid-supply and 410 ohm at VDD - 0.2 V. The sense meter draws V/10 Mohm, so the switch adds at most 0.15 mV to the sense error.
+
+## Design failures met
+
+Time steps in the VDDL-loss bench. With the maximum time step at 20 ns or more, the whole-macro runs stopped at switching events with a time step too small at the pad's forward diode models (a 1 ms fall at ss with 20 ns steps and at tt with 50 and 100 ns, and a floating VDDL at ss with 20 ns). A 100 us VDD ramp, which keeps the rail clamps off, did not cure it. The bench keeps 5 ns steps and runs the 1 us fall and the floating case only.
+
+Operating point of the macro at ss. With 150 fF MIM capacitors on the test switches' high and low nodes the operating point of the whole macro failed at ss (gmin and source stepping both gave up), although the capacitors carry no DC current. The keepers' capacitors are now inverted hv transistors and the operating point converges at every corner.
+
+Output glitch at power-up. With an inverter after the latch node, a 10 ns VDD step lifted OUT to 0.84 V for a few nanoseconds while the weak latch pull-up caught up. OUT is now a NOR of the latch node and the reset, and the peak fell to 0.62 V, at a time when VDD is still about 1.15 V and every node of the unpowered logic sits near VDD/2.
+
+Detector threshold. The first sizing (2 um sense nfet, 0.3 um by 4 um hold pfet) tripped at 0.33 to 0.64 V of falling VDDL. A slow loss of VDDL then left the switches on for up to 200 us after VDDL passed 0.6 V. A narrower, longer sense nfet and a weaker hold pfet raised the falling trip to 0.40 to 0.69 V.
+
+Force current does not reach an open pad. With pad 0 open and 100 uA forced into FORCE, only 22 nA (tt) reaches pad 0's primary up diode and 0.75 uA its down diode. AOUT is held about 0.5 V past a rail by the off channels and the SAR network: their pfet wells are parked at VDD and their nfets are not held off below VSS, so the forced current leaves there. This is outside the test switch, which keeps its well and gates on the line, and it is not fixed yet.
+
+Sense tap error at ff. With pad 0 open and -100 uA forced at ff and 125 C, the error is 1.81 mV against 1 mV. The sense tap's own down junction carries about 1.1 uA there, and its 1.5 kohm resistor turns that into 1.7 mV between TAP0 and PAD0. The three unselected sense switches leak about 7 nA each, which adds only 40 uV. Not fixed yet.
