@@ -15,8 +15,8 @@ dsecondary_down vss INT esd_fwd_n area=16
 
 * sense tap, taken at the pad itself
 xsense PAD TAP vdd vss sense_tap
-dsense_up TAP vdd esd_fwd_p area=10
-dsense_down vss TAP esd_fwd_n area=8
+dsense_up TAP vdd esd_fwd_p area=3
+dsense_down vss TAP esd_fwd_n area=2.5
 
 xclamp clamp_vdd clamp_vss rail_clamp
 

@@ -25,8 +25,11 @@ First review
        sense error grows to several mV and up to 45% of the forced current bypasses the diode.
      - blocker
      - Every switch on a shared line keeps its off pfet gate and n-well at the higher of VDD
-       and the line and its off nfet gate at the lower of VSS and the line. Each sense tap
-       sits behind its own rppd and small pair.
+       and the line and its off nfet gate at the lower of VSS and the line: the sense and force
+       switches, and the S2 switch of every channel, which sits on AOUT. Each sense tap sits
+       behind its own rppd (100 ohm) and a small pair. The nfet drain junctions on AOUT and the
+       SAR sampling network still take part of the forced current below VSS and in hold, so the
+       continuity row is not met yet.
      - ``test_sense`` (pad held at 0.2 V, VDD/2, VDD-0.2 V and open, both polarities), own
        row ``test_open_diode_current``
    * - R2

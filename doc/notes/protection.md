@@ -1,13 +1,13 @@
 # Protection design notes
 
-Each pad cell holds two gated junctions (p+ to VDD and n+ to VSS), a 300 ohm rppd to the channel with a small pair behind it, a 1.5 kohm sense tap with its own pair, and an RC-triggered rail clamp. The junctions are hv transistors with source and drain both on the pad and the gate tied to its own rail through about 2 kohm of rppd, so no device has a drain-source path between pad and rail. A kit ESD diode model with its charge terms zeroed sits across every junction in the pad core, because the hv PSP cards cannot carry forward current at discharge levels (see below).
+Each pad cell holds two gated junctions (p+ to VDD and n+ to VSS), a 300 ohm rppd to the channel with a small pair behind it, a 100 ohm sense tap with its own pair, and an RC-triggered rail clamp. The junctions are hv transistors with source and drain both on the pad and the gate tied to its own rail through about 2 kohm of rppd, so no device has a drain-source path between pad and rail. A kit ESD diode model with its charge terms zeroed sits across every junction in the pad core, because the hv PSP cards cannot carry forward current at discharge levels (see below).
 
 | Part | Size | Figure (tt, 27 C) |
 |---|---|---|
 | diode_up | 24 um in 4 fingers, 270 um2 of p+ | 2.43 V at 1.33 A, 0.159 pF at VDD/2 |
 | diode_down | 24 um in 4 fingers, 195 um2 of n+ | 2.43 V at 1.33 A, 0.135 pF at VDD/2 |
 | secondary | rppd 6 um by 6.7 um, pair 20 um2 and 16 um2 | 0.031 pF with INT open |
-| sense_tap | rppd 2 um by 11.3 um, pair 10 um2 and 8 um2 | 0.016 pF with TAP open |
+| sense_tap | rppd 12 um by 4.35 um (100 ohm), pair 3 um2 and 2.5 um2 | |
 | rail_clamp | 2000 um at L 0.6 um, timer 1.64 Mohm and 2.65 pF | 1.99 V at 0.33 A, on for 3.20 us |
 
 The diode drops are from the diode testbench with the PSP transistor and the forward model together. Capacitances are small-signal at 1 MHz, and the pad core adds an estimated 30 fF of pad wiring.
@@ -39,6 +39,8 @@ Early pad peak. In the first 2 ns of a discharge, while the clamp gate is still 
 Device stress in the first nanosecond. In a 2 kV PS discharge at ss and 125 C the S1 nfet of the zapped pad's channel saw 5.29 V from drain to bulk at 0.85 ns (5.31 V on the secondary up pfet in ND). The rail had risen to 4.57 V before the clamp gate passed 1.5 V, and INT sits one secondary diode above the rail. The 4 um first inverter lagged the rail by more than 1 V, and the 8 um second-stage nfet lost to the coupling through the last pfet's gate, so the second inverter's output rose with the rail to 2.3 V before it fell. An 8.4 pF MIM between the rails in each pad cell only brought the figure to 5.20 V: the driver switches on the rail's voltage, not on its slope, so a slower rise only moved the peak later. The 32 um second-stage nfet alone gave 4.98 V, and with the 16 um first inverter the figure is 4.39 V (PS) and 4.42 V (ND), with the early pad peak down from 5.82 V to 4.88 V.
 
 Clamp current at the bottom of the supply ramp. With the stronger second stage, the clamp gate follows VDD near 0.39 V at ff and 125 C, where the inverters are still in subthreshold and the first has not yet decided, and the ramp current peaks at 0.21 mA there (0.021 mA before). A first inverter of 16 um and 16 um removed the bump but cut the on-time at ff and 125 C from 1.81 us to 1.24 us, and 16 um and 8 um gave 0.088 mA and 1.50 us. The 4 to 1 ratio stays, since 0.21 mA is far below the 5 mA row and the on-time is the harder margin.
+
+Sense tap error in the continuity test. Once the forced current reached the open pad's own diodes, the pad sat 0.5 to 0.8 V past a rail, and the sense tap's pair and its forward models, in parallel with the primaries, carried 2.5 uA (tt) to 3.5 uA (ff, 125 C) through the 1.5 kohm tap resistor: 3.6 to 5.0 mV between TAP and the pad against 1 mV. The resistor is now 100 ohm and the pair 3 um2 of p+ and 2.5 um2 of n+. The tap drop is 0.32 mV at ff and 125 C. The sense switch's stress in a pad-to-pad discharge rose from 4.13 V to 4.53 V (ss, 125 C), and 200 ohm gave 4.46 V with 0.64 mV. The forward models of the pad core's sense tap still carry the old areas (10 and 8 um2); at the new areas the tap drop falls further and the discharge stress rises a little.
 
 ## Simulation traps
 
