@@ -31,7 +31,7 @@ First review
        SAR sampling network still take part of the forced current below VSS and in hold, so the
        continuity row is not met yet.
      - ``test_sense`` (pad held at 0.2 V, VDD/2, VDD-0.2 V and open, both polarities), own
-       row ``test_open_diode_current``
+       row ``continuity_diode_current`` (not met yet)
    * - R2
      - The clamp gate is driven from the rail it clamps, so its gate voltage equals its drop;
        one clamp alone would need about 9,000 um and four of them would leak 37 uA at ff, 125 C.
@@ -65,32 +65,34 @@ First review
        terms; capacitance and leakage stay with PSP. Junctions of at least 270 um2 (p+) and
        193 um2 (n+).
      - ``diode`` bench (PSP alone, kit model alone, both, at 10 mA, 100 mA and 1.33 A), own rows
-       ``diode_up_drop`` and ``diode_down_drop``
+       ``primary_up_drop`` and ``primary_down_drop``
    * - R6
      - Pin-to-pin discharge: two pads end up about 8 V apart and the sense switches link them
        through SENSE, so one switch sees about 6.8 V drain to source.
      - major
      - Sense taps behind their own rppd and pair; a stress figure in every discharge bench.
-     - ``stress_v`` in every discharge bench, at most 5.0 V
+     - own rows ``hbm_*_stress`` (``stress_v`` of every discharge bench, at most 5.0 V, pin to pin
+       against the nearest and the farthest pad in both polarities)
    * - R7
      - Level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V: the input nfet has 0.27 V of overdrive
        against a stronger latch pfet and may not flip.
      - major
      - Pull-down sized for twice the ratio needed at that point.
-     - own row ``level_shifter_delay`` at ss with VDD 3.6 V
+     - own row ``level_shifter_delay_worst_crossing`` at ss with VDD 3.6 V
    * - R8
      - One instance a finger made the clamps about 3,700 instances and one discharge run about an
        hour.
      - major
      - Every device is one kit instance with ng fingers.
-     - ``diode`` bench: ng=N against N repeated instances, own row ``diode_fingers``; CPU times
-       in the README
+     - ``diode`` bench: ng=N against N repeated instances, own rows ``finger_equivalence`` (PSP alone, not met: the kit's cards scale the well and bulk
+       resistance with ng), ``finger_equivalence_with_model`` and ``finger_equivalence_clamp``; CPU
+       times in the README
    * - R9
      - rhigh's -2300 ppm/K widens the timer's spread to 0.54x to 1.6x, so a typical tau of 3 us
        gives under 1.2 us of on-time at ff, 125 C.
      - minor
      - Typical tau of at least 4.2 us.
-     - ``clamp_on`` at every corner, own row ``ramp_timer_lag``
+     - ``clamp_on`` at every corner, own rows ``clamp_on_time_design`` and ``ramp_timer_lag``
 
 Second review
 -------------
@@ -113,4 +115,5 @@ Second review
      - Source and drain of each primary are both tied to the pad, with the gate held at its own
        rail through rppd, so no drain-source path remains. The primaries are judged on their gate
        oxide and junction voltages instead.
-     - own rows ``primary_oxide`` and ``primary_junction`` in the discharge benches
+     - own rows ``hbm_ps_primary_oxide``, ``hbm_ps_primary_junction`` and their ND twins, and
+       ``stress_v`` in every discharge bench

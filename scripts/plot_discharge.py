@@ -1,0 +1,54 @@
+"""Plots the pad and rail voltages of one discharge run from its raw file."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_raw import RawError, read_raw  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="+", help="discharge.raw of each run, labelled LABEL=PATH")
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--title", default="")
+    args = parser.parse_args(argv)
+
+    figure, (full, early) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for entry in args.raw:
+        label, _, path = entry.partition("=")
+        try:
+            vectors = read_raw(path)
+        except RawError as error:
+            print(f"plot: {error}", file=sys.stderr)
+            return 1
+        time_ns = vectors["time"] * 1e9
+        pad = abs(vectors["v(zap)"])
+        for axis in (full, early):
+            axis.plot(time_ns, pad, label=f"pad, {label}")
+        rail = abs(vectors["v(vdd)"] - vectors["v(vss)"])
+        full.plot(time_ns, rail, linestyle="--", label=f"VDD-VSS, {label}")
+
+    full.set_xlim(0, 1000)
+    early.set_xlim(0, 20)
+    for axis in (full, early):
+        axis.axhline(7.0, color="grey", linewidth=0.8)
+        axis.set_xlabel("time (ns)")
+        axis.set_ylabel("|V| (V)")
+        axis.grid(True, linewidth=0.3)
+    full.legend(fontsize=7)
+    if args.title:
+        figure.suptitle(args.title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

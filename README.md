@@ -1,0 +1,183 @@
+# budpadguard
+
+budpadguard is a four-channel, ESD-protected analog input macro on IHP SG13G2 for the 12-bit SAR ADC of
+a 3.3 V microcontroller. Each pad has its own protection core, a gated p+ junction to VDD and a gated n+
+junction to VSS with an RC-triggered rail clamp, and behind it a T-switch channel into the shared output
+AOUT, which drives the SAR's sampling network. A test switch pair ties the selected pad to separate force
+and sense lines for continuity and resistance tests. Every transistor is an sg13_hv device.
+
+```
+            pad cell, one a pad                                       channel, one a pad
+ PADn ──┬───────────────┬──────── rppd 300 ──┬─── S1 ──┬── S2 ──┬── AOUT ── SAR sampling network
+        │ gated p+       │ gated n+            │ small    │ shunt   │          (4 pF, in track or hold)
+        │ to VDD         │ to VSS              │ pair     │ to VSS  ├── force switch ── FORCE
+        └── rppd 1.5k ── small pair ── sense switch ── SENSE         │
+ VDD ── rhigh/cap_cmim timer ── 3 inverters ── 2000 um hv nfet ── VSS   (one clamp a pad cell)
+ SELn, TEST (VDDL) ── level shifters ── switch drivers;  VDDL detector resets every shifter
+```
+
+The primaries are gated junctions: hv transistors whose source and drain are both the pad, with the gate
+held at its own rail through rppd. The gate bounds the junction instead of trench isolation, and since it
+sits at the rail the region under it never inverts, so the pin sees the junction and the gate overlap and
+nothing more. No device has a drain-source path from the pad to a rail, so a discharge can only cross a
+forward junction into a rail and the four clamps, which share it through the rails.
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| PAD0 to PAD3 | analog | -0.3 V to VDD+0.3 V in use | bonded analog inputs |
+| AOUT | analog | 0 to VDD | mux output to the SAR sampling network |
+| FORCE | analog | -0.8 V to VDD+0.8 V | test force line, shared |
+| SENSE | analog | -0.8 V to VDD+0.8 V | test sense line, shared, high impedance |
+| SEL0 to SEL3 | input, VDDL level | | channel enables, one-hot, active high |
+| TEST | input, VDDL level | | ties the selected pad to FORCE and SENSE |
+| VDD | supply | 3.0 to 3.6 V | analog and protection supply |
+| VDDL | supply | 1.08 to 1.32 V | core supply of the select inputs |
+| VSS | ground | 0 V | ground and substrate |
+
+Each select and TEST goes through its own level shifter. A detector in the VDD domain resets every shifter
+while VDDL is below about 0.6 V, so every channel and test switch is off at power-up or after VDDL is lost.
+The selects must be one-hot with a break-before-make gap of at least the shifter delay (under 5 ns at every
+corner, see below). In test mode the selected channel stays on, the force switch ties AOUT to FORCE and the
+selected pad's sense switch ties its sense tap to SENSE, so a current forced on FORCE crosses the channel
+and the pad's series resistor, and SENSE reads the pad node itself.
+
+## Results
+
+Every figure below comes from the schematic: the transistor netlists of the cells, with estimated wire
+loads and an estimated metal resistance on the discharge path, simulated in ngspice on the kit's models.
+Nothing is drawn or extracted yet, and the real-number model does not exist yet. The table is the
+spec/table.md that `signoff run signoff/budpadguard.toml` wrote on 2026-12-23 for the cells of commit
+edba518, at the corners tt (3.3 V, 27 C), ss (3.0 V, -40 C) and ff (3.6 V, 125 C); the discharge rows also
+run each corner at -40 C and 125 C. That run ended SIGNOFF FAIL, and every failing item stands in
+signoff/pending: the model and the select logic, which are not built, the primary transistor's finger
+equivalence with its PSP card alone, and the current that reaches an open pad in the continuity test.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Peak pad voltage to VSS, PS mode, 2 ns to 1 us | at most 7 | 5.2204 | V | ss temp=125 | 4.7167 | 5.2204 | met on the schematic |
+| Peak pad voltage to VDD, ND mode, 2 ns to 1 us | at most 7 | 5.2331 | V | ss temp=125 | 4.7126 | 5.2331 | met on the schematic |
+| Clamp gate above VDD/2 after a 10 ns step to 3.3 V | at least 600 | 1810.9 | ns | ff | 1810.9 | 5157.9 | met on the schematic |
+| Clamp on-time over mismatch samples | at least 600 | 3176.7 | ns | tt sample 7 | 3176.7 | 3385.7 | met on the schematic |
+| Peak VDD current during a 100 us ramp to 3.6 V | at most 5 | 0.21126 | mA | ff | 0.0018845 | 0.21126 | met on the schematic |
+| Static VDD and VDDL current at 27 C, typical | at most 0.5 | 0.049143 | uA | tt | 0.049143 | 0.049143 | met on the schematic |
+| Static VDD and VDDL current, up to 125 C fast | at most 10 | 0.38451 | uA | ff | 0.041331 | 0.38451 | met on the schematic |
+| Pad capacitance at 1 MHz, VDD/2, channel on, SAR in hold | at most 1.2 | 0.93693 | pF | ss | 0.90186 | 0.93693 | met on the schematic |
+| Pad capacitance, stretch | at most 0.8 | 0.93693 | pF | ss | 0.90186 | 0.93693 | missed on the schematic (stretch) |
+| Track-mode THD, 100 kHz, 0.2 V to VDD-0.2 V, 1 kohm into 4 pF | at most -70 | -73.42 | dBc | ss | -77.74 | -73.42 | met on the schematic |
+| Track-mode THD, stretch | at most -80 | -73.42 | dBc | ss | -77.74 | -73.42 | missed on the schematic (stretch) |
+| Sense error against the pad node, 100 uA forced either way | at most 1 | 0.77774 | mV | ff | 0.46793 | 0.77774 | met on the schematic |
+| Each channel in turn reaches AOUT within half an LSB, typical corner | at most 0.4 | 0.151 | mV | tt | 0.151 | 0.151 | met on the schematic |
+| Each channel in turn reaches AOUT within half an LSB | at most 0.4 | 0.169 | mV | ss | 0.128 | 0.169 | met on the schematic |
+| Model ND-mode peak pad voltage against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench of the select logic around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the select logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest voltage across any MOS device but the primaries, PS | at most 5 | 4.5334 | V | ss temp=125 | 3.9231 | 4.5334 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, ND | at most 5 | 4.6205 | V | ss temp=125 | 3.9934 | 4.6205 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, NS | at most 5 | 2.1605 | V | ff temp=-40 | 1.9896 | 2.1605 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, PD | at most 5 | 2.3096 | V | ff temp=-40 | 2.1098 | 2.3096 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, PAD0 positive against PAD1 | at most 5 | 4.7236 | V | ss temp=125 | 4.5873 | 4.7236 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, PAD0 negative against PAD1 | at most 5 | 4.6943 | V | ss temp=125 | 4.5637 | 4.6943 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, PAD0 positive against PAD3 | at most 5 | 4.7289 | V | ss temp=-40 | 4.5786 | 4.7289 | met on the schematic |
+| Largest voltage across any MOS device but the primaries, PAD0 negative against PAD3 | at most 5 | 4.7921 | V | ss temp=125 | 4.6598 | 4.7921 | met on the schematic |
+| Peak pad voltage to the grounded rail, NS mode, 2 ns to 1 us | at most 7 | 3.1 | V | tt temp=-40 | 3.0041 | 3.1 | met on the schematic |
+| Peak pad voltage to the grounded rail, PD mode, 2 ns to 1 us | at most 7 | 3.1061 | V | tt temp=-40 | 2.9903 | 3.1061 | met on the schematic |
+| Gate oxide voltage of the primaries, PS mode | at most 6.8 | 4.8948 | V | ss temp=125 | 4.3912 | 4.8948 | met on the schematic |
+| Reverse junction voltage of the primaries, PS mode | at most 12 | 4.8948 | V | ss temp=125 | 4.3911 | 4.8948 | met on the schematic |
+| Gate oxide voltage of the primaries, ND mode | at most 6.8 | 4.9075 | V | ss temp=125 | 4.387 | 4.9075 | met on the schematic |
+| Reverse junction voltage of the primaries, ND mode | at most 12 | 4.9073 | V | ss temp=125 | 4.3871 | 4.9073 | met on the schematic |
+| Up diode forward drop at 1.33 A, transistor with the forward model | at most 2.5 | 2.4712 | V | ss | 2.3564 | 2.4712 | met on the schematic |
+| Down diode forward drop at 1.33 A, transistor with the forward model | at most 2.5 | 2.4698 | V | ss | 2.3716 | 2.4698 | met on the schematic |
+| Up diode at VDD/2, 1 MHz | at most 0.2 | 0.17227 | pF | ss | 0.14738 | 0.17227 | met on the schematic |
+| Down diode at VDD/2, 1 MHz | at most 0.2 | 0.14546 | pF | ss | 0.12598 | 0.14546 | met on the schematic |
+| Secondary protection seen from the pad | at most 0.04 | 0.032433 | pF | ss | 0.028978 | 0.032433 | met on the schematic |
+| ng=4 against four fingers, transistor junction alone | at most 1 | 62.86 | % | ss | 62.738 | 62.86 | missed on the schematic |
+| ng=4 against four fingers, with the forward model | at most 1 | 0.44434 | % | ff | 0.40376 | 0.44434 | met on the schematic |
+| Clamp transistor channel, ng=10 against ten fingers | at most 1 | 0.021806 | % | ss | 0.0037537 | 0.021806 | met on the schematic |
+| Clamp drop at 0.33 A with its gate at the rail | at most 3 | 2.3421 | V | ss temp=125 | 1.7391 | 2.3421 | met on the schematic |
+| One clamp leaking at VDD, settled by a transient | at most 1.5 | 0.077504 | uA | ff | 1.5016e-07 | 0.077504 | met on the schematic |
+| Clamp on-time against the timer spread | at least 1200 | 1810.9 | ns | ff | 1810.9 | 5157.9 | met on the schematic |
+| Timer lag behind VDD during the 100 us ramp | at most 0.25 | 0.24456 | V | ss | 0.08396 | 0.24456 | met on the schematic |
+| Track-mode THD at the slow corner, 3.0 V, 125 C | at most -70 | -73.79 | dBc | ss temp=125 | -73.79 | -73.79 | met on the schematic |
+| THD measurement floor on an ideal 1 kohm, 4 pF RC | at most -100 | -219.43 | dBc | ss | -222.17 | -219.43 | met |
+| Channel resistance change over 0.2 V to VDD-0.2 V times its added capacitance | at most 60 | 51.336 | ps | ss | 51.336 | 51.336 | met on the schematic |
+| Capacitance an on channel adds to its pad, 1 MHz, VDD/2 | at most 0.35 | 0.34944 | pF | ff | 0.33141 | 0.34944 | met on the schematic |
+| SAR sampling switch on-resistance at VDD/2 (bench load) | at most 50 | 42.47 | ohm | ss | 35.672 | 42.47 | met |
+| Select level shifter delay, worst edge, ss, -40 C, VDD 3.6 V, VDDL 1.08 V | at most 100 | 3.6359 | ns | ss vdd=3.6 | 3.6359 | 3.6359 | met on the schematic |
+| Select level shifter delay, worst edge | at most 100 | 3.5259 | ns | ss | 2.3508 | 3.5259 | met on the schematic |
+| Select level shifter static current, either state | at most 0.01 | 0.00079841 | uA | ff | 2.4815e-08 | 0.00079841 | met on the schematic |
+| Channel 0 and test switches off after VDDL falls through 0.6 V, in 1 us or floating | at most 10 | 5.4668 | us | ff | 2.422 | 5.4668 | met on the schematic |
+| Channel 0 and the test switches on before VDDL is lost and off after | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| No switch enabled during a 10 ns step or a 100 us ramp of VDD without VDDL | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Forced current reaching the open pad's own primary diodes, worst polarity | at least 90 | 27.13 | uA | ss | 27.13 | 54.811 | missed on the schematic |
+
+Rows whose names are not in the specification are the project's own, from the design review. The
+primaries' limits are the gate oxide's minimum thickness (6.8 nm) times 10 MV/cm, and the hv junction
+breakdown of 12 V, both from the kit's process specification. In the pin-to-pin benches the pad reaches
+7.2 to 7.7 V against the grounded pad, across two forward junctions and a clamp; the specification sets
+no limit there, and those benches are judged on device stress only.
+
+Every discharge figure uses the kit's forward-fitted ESD diode fit across each junction. The kit's hv PSP
+cards carry almost no forward junction current at these levels (a drawn primary alone drops 290 V to
+530 V at 1.33 A), so the pad core places a diode with the DC terms of diodevdd_mod or diodevss_mod, at the
+drawn junction area and with no charge terms, across every primary, secondary and sense-tap junction; the
+transistors keep their capacitance and leakage.
+
+![PS discharge](doc/plots/hbm_ps.png)
+![ND discharge](doc/plots/hbm_nd.png)
+
+The plots are drawn by scripts/plot_discharge.py from the discharge.raw files of that same run (hbm_ps and
+hbm_nd, ss at 125 C and ff at -40 C); the grey line is the 7.0 V limit, which applies from 2 ns on.
+
+### Run time
+
+CPU time of one run of each long bench at ss, single-threaded ngspice, measured with /usr/bin/time around
+`signoff sim` on this machine:
+
+| Bench | CPU time at ss |
+|---|---|
+| vddl_loss | 368 s |
+| test_sense | 175 to 250 s |
+| thd | 100 to 145 s |
+| mux | 83 s |
+| each discharge bench (hbm_*), one temperature | 7 to 8 s |
+| static_current | 9 s |
+
+The whole `signoff run` of that commit took 12.8 minutes on 8 cores (60 CPU minutes), the planted
+fault included.
+
+## Running it
+
+On a fresh machine with the tools below, from a clone of this repository:
+
+    bash .ci/run                   # what CI runs: unit tests, the whole sign-off, the open items
+    make sim CORNER=tt TEMP=27     # the main function: each channel in turn onto AOUT
+
+`make hbm MODE=PS CORNER=tt` runs one discharge bench (PS, NS, PD or ND), `make bench BENCH=thd CORNER=ss`
+any bench of the configuration, and `make model-check` fails with "not built yet" until the real-number
+model exists.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off, on PATH. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means every failing item is on the pending list |
+| ngspice 45 | every bench, with the kit's OSDI models |
+| IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 |
+| Python 3 with NumPy and pytest | the THD and stress measurements and their tests; .ci/run installs pytest |
+| GNU make | the targets above |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a file; pad_core and budpadguard are the levels above the leaf cells |
+| benches/ | ngspice decks, one a figure group, and the bench loads (SAR network, discharge tester) |
+| scripts/ | measurements written here: THD from an FFT, device stress from a raw file |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements, and the planted faults |
+| doc/ | the design review table and notes on each design failure |
