@@ -3,7 +3,7 @@ mux: each channel selected in turn, the other pads switching full swing at 1 MHz
 .include benches/sar_network.spice
 
 .param level0 = 0.45 level1 = 1.30 level2 = 2.15 level3 = 2.85
-.param window = 1u gap = 20n edge = 5n lead = 200n
+.param window = 1u gap = 20n edge = 5n ahead = 200n
 
 * supplies
 Vvdd VDD 0 {vdd}
@@ -18,15 +18,15 @@ Rtrack TRACKD TRACK 100
 * pad sources behind 1 kohm: a level while their channel is selected, a 1 MHz square otherwise;
 * the squares switch inside the windows where AOUT is judged. The idle pads start at
 * mid-supply and begin to switch at 0.3 us: with a pad resting on a rail the operating
-* point fails at ss and -40 C (doc/notes/whole_macro.md).
+* point fails at ss and -40 C.
 Vsq0 SQ0 0 PULSE(0 {vdd} 0.92u {edge} {edge} {0.5u - edge} 1u)
 Vsq1 SQ1 0 PULSE(0 {vdd} 0.94u {edge} {edge} {0.5u - edge} 1u)
 Vsq2 SQ2 0 PULSE(0 {vdd} 0.96u {edge} {edge} {0.5u - edge} 1u)
 Vsq3 SQ3 0 PULSE(0 {vdd} 0.93u {edge} {edge} {0.5u - edge} 1u)
 Vwin0 WIN0 0 PWL(0 1 {window} 1 {window + edge} 0)
-Vwin1 WIN1 0 PWL(0 0 {window - lead} 0 {window - lead + edge} 1 {2 * window} 1 {2 * window + edge} 0)
-Vwin2 WIN2 0 PWL(0 0 {2 * window - lead} 0 {2 * window - lead + edge} 1 {3 * window} 1 {3 * window + edge} 0)
-Vwin3 WIN3 0 PWL(0 0 {3 * window - lead} 0 {3 * window - lead + edge} 1)
+Vwin1 WIN1 0 PWL(0 0 {window - ahead} 0 {window - ahead + edge} 1 {2 * window} 1 {2 * window + edge} 0)
+Vwin2 WIN2 0 PWL(0 0 {2 * window - ahead} 0 {2 * window - ahead + edge} 1 {3 * window} 1 {3 * window + edge} 0)
+Vwin3 WIN3 0 PWL(0 0 {3 * window - ahead} 0 {3 * window - ahead + edge} 1)
 Vrun RUN 0 PWL(0 0 0.3u 0 {0.3u + edge} 1)
 Bsrc0 SRC0 0 V = level0 * V(WIN0) + (1 - V(WIN0)) * (V(SQ0) * V(RUN) + {vdd / 2} * (1 - V(RUN)))
 Bsrc1 SRC1 0 V = level1 * V(WIN1) + (1 - V(WIN1)) * (V(SQ1) * V(RUN) + {vdd / 2} * (1 - V(RUN)))

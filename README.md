@@ -11,7 +11,7 @@ and sense lines for continuity and resistance tests. Every transistor is an sg13
  PADn ──┬───────────────┬──────── rppd 300 ──┬─── S1 ──┬── S2 ──┬── AOUT ── SAR sampling network
         │ gated p+       │ gated n+            │ small    │ shunt   │          (4 pF, in track or hold)
         │ to VDD         │ to VSS              │ pair     │ to VSS  ├── force switch ── FORCE
-        └── rppd 1.5k ── small pair ── sense switch ── SENSE         │
+        └── rppd 100 ── small pair ── sense switch ── SENSE          │
  VDD ── rhigh/cap_cmim timer ── 3 inverters ── 2000 um hv nfet ── VSS   (one clamp a pad cell)
  SELn, TEST (VDDL) ── level shifters ── switch drivers;  VDDL detector resets every shifter
 ```
@@ -48,10 +48,10 @@ and the pad's series resistor, and SENSE reads the pad node itself.
 Every figure below comes from the schematic: the transistor netlists of the cells, with estimated wire
 loads and an estimated metal resistance on the discharge path, simulated in ngspice on the kit's models.
 Nothing is drawn or extracted yet, and the real-number model does not exist yet. The table is the
-spec/table.md that `signoff run signoff/budpadguard.toml` wrote on 2026-12-23 for the cells of commit
-edba518, at the corners tt (3.3 V, 27 C), ss (3.0 V, -40 C) and ff (3.6 V, 125 C); the discharge rows also
-run each corner at -40 C and 125 C. That run ended SIGNOFF FAIL, and every failing item stands in
-signoff/pending: the model and the select logic, which are not built, the primary transistor's finger
+spec/table.md that `signoff run signoff/budpadguard.toml` wrote on 2026-12-23 through .ci/run, on a clean
+clone of commit 7799a3d with an empty HOME, at the corners tt (3.3 V, 27 C), ss (3.0 V, -40 C) and ff
+(3.6 V, 125 C); the discharge rows also run each corner at -40 C and 125 C. That run ended SIGNOFF OPEN: every failing item stands in
+signoff/pending, the model and the select logic, which are not built, the primary transistor's finger
 equivalence with its PSP card alone, and the current that reaches an open pad in the continuity test.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -130,8 +130,8 @@ transistors keep their capacitance and leakage.
 ![PS discharge](doc/plots/hbm_ps.png)
 ![ND discharge](doc/plots/hbm_nd.png)
 
-The plots are drawn by scripts/plot_discharge.py from the discharge.raw files of that same run (hbm_ps and
-hbm_nd, ss at 125 C and ff at -40 C); the grey line is the 7.0 V limit, which applies from 2 ns on.
+The plots are drawn by scripts/plot_discharge.py from the discharge.raw files of a `signoff run` of commit
+edba518, whose cells are the same (hbm_ps and hbm_nd, ss at 125 C and ff at -40 C); the grey line is the 7.0 V limit, which applies from 2 ns on.
 
 ### Run time
 
@@ -147,8 +147,8 @@ CPU time of one run of each long bench at ss, single-threaded ngspice, measured 
 | each discharge bench (hbm_*), one temperature | 7 to 8 s |
 | static_current | 9 s |
 
-The whole `signoff run` of that commit took 12.8 minutes on 8 cores (60 CPU minutes), the planted
-fault included.
+The whole `.ci/run` of that commit took 14.0 minutes on 8 cores (59 CPU minutes), the planted fault
+included.
 
 ## Running it
 
