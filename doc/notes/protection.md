@@ -1,5 +1,7 @@
 # Protection design notes
 
+Figures in this note come from `signoff sim` runs of the named benches on the schematic (no layout exists yet), at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
+
 Each pad cell holds two gated junctions (p+ to VDD and n+ to VSS), a 300 ohm rppd to the channel with a small pair behind it, a 100 ohm sense tap with its own pair, and an RC-triggered rail clamp. The junctions are hv transistors with source and drain both on the pad and the gate tied to its own rail through about 2 kohm of rppd, so no device has a drain-source path between pad and rail. A kit ESD diode model with its charge terms zeroed sits across every junction in the pad core, because the hv PSP cards cannot carry forward current at discharge levels (see below).
 
 | Part | Size | Figure (tt, 27 C) |

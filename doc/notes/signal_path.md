@@ -1,5 +1,7 @@
 # Signal path design notes
 
+Figures in this note come from `signoff sim` runs of the named benches on the schematic (no layout exists yet), at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
+
 Each pad reaches AOUT through a T-switch: a transmission gate S1 from the pad's INT node to a mid node, an nfet shunt from mid to VSS that is on while the channel is off, and a second transmission gate S2 from mid to AOUT. While the channel is on, the pfet wells of S1 and S2 follow their input-side node through a small tie (a pfet and an nfet in parallel), and while it is off a parking pfet holds them at a node that follows the higher of VDD and AOUT. Two inverters inside the channel turn EN and ENB from the level shifter into the gate nets, so the level shifter never sees the 40 um2 of switch gate. S2's gates come from two small latches that keep it off with AOUT past a rail (see below).
 
 | Part | Size | Figure |

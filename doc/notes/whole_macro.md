@@ -1,5 +1,7 @@
 # Whole-macro benches: failures met
 
+Figures in this note come from `signoff sim` runs of the named benches on the schematic (no layout exists yet), at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
+
 Discharge runs stepped at 20 ps. The first discharge deck ran `tran 20p 1u`, and ngspice takes the
 smaller of the print step and a fiftieth of the span as its largest step, so every run took 50,000
 points and 3.5 minutes. The decks now give a 0.5 ns print step and a 2 ns largest step, and the
