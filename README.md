@@ -169,6 +169,7 @@ model exists.
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 |
 | Python 3 with NumPy and pytest | the THD and stress measurements and their tests; .ci/run installs pytest |
+| matplotlib | scripts/plot_discharge.py only, which draws the plots in doc/plots; CI does not use it |
 | GNU make | the targets above |
 
 ## Layout of the repository
