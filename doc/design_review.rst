@@ -47,7 +47,8 @@ First review
      - major
      - A VDDL-present detector in the VDD domain resets every level shifter below about 0.6 V of
        VDDL and draws at most 0.1 uA with VDDL present.
-     - own rows on the ``vddl_loss`` bench
+     - own rows ``vddl_loss_off_time``, ``vddl_loss_all_off`` and ``vddl_powerup_off`` on the
+       ``vddl_loss`` bench (1 us fall and floating VDDL; the 1 ms fall is not run yet)
    * - R4
      - THD at ss, -40 C, 3.0 V: the pfet's back bias at mid-swing leaves 0.3 V of overdrive and
        the switch resistance changes by 340 to 390 ohm over the swing.
