@@ -6,10 +6,17 @@ TEMP    ?= 27
 MODE    ?= PS
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# every configuration in signoff/ but the included fragments
+CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+LEAVES  := diode_up diode_down secondary sense_tap force_tap rail_clamp
+LAYOUT  := build/layout
 
 hbm_bench = hbm_$(shell echo $(MODE) | tr 'A-Z' 'a-z')
 
-.PHONY: sim hbm bench unit signoff pending test model-check sweeps clean
+.PHONY: sim hbm bench unit layout extracted signoff pending test model-check crossings plots clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) mux --corner $(CORNER) --at temp=$(TEMP)
@@ -23,8 +30,21 @@ bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Leaves first, each GDS given the resistor markers Magic leaves out, then the assembly
+# from those GDS, then the path resistances and forward-model areas for pad_core.
+layout: $(LAYOUT)/pad_core_drawn.spice
+
+$(LAYOUT)/pad_core_drawn.spice: layout/*.tcl scripts/gds_markers.py scripts/layout_figures.py
+	mkdir -p $(LAYOUT)
+	$(MAGIC) layout/build.tcl > $(LAYOUT).leaves.log 2>&1 || { tail -20 $(LAYOUT).leaves.log; exit 1; }
+	$(PYTHON) scripts/gds_markers.py $(LEAVES:%=$(LAYOUT)/%.gds)
+	$(MAGIC) layout/assemble.tcl > $(LAYOUT).assembly.log 2>&1 || { tail -20 $(LAYOUT).assembly.log; exit 1; }
+	$(PYTHON) scripts/layout_figures.py --out $@
+
+signoff: layout extracted
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -37,5 +57,37 @@ model-check:
 	@echo "model-check: the real-number model is not built yet" >&2
 	@exit 1
 
+crossings: layout
+	scripts/crossings.sh
+
+plots: layout
+	$(SIGNOFF) sim $(CONFIG) hbm_ps hbm_nd --corner ss,ff --out build/plots
+	$(PYTHON) scripts/plot_discharge.py --output doc/plots/hbm_ps.png \
+	  "ss 125 C=build/plots/spec/hbm_ps/ss_temp_125/discharge.raw" \
+	  "ff -40 C=build/plots/spec/hbm_ps/ff_temp_-40/discharge.raw"
+	$(PYTHON) scripts/plot_discharge.py --output doc/plots/hbm_nd.png \
+	  "ss 125 C=build/plots/spec/hbm_nd/ss_temp_125/discharge.raw" \
+	  "ff -40 C=build/plots/spec/hbm_nd/ff_temp_-40/discharge.raw"
+	$(PYTHON) scripts/layout_png.py $(LAYOUT)/pad_cell.gds --output doc/plots/pad_cell.png
+
 clean:
 	rm -rf build
+
+# Cells whose primaries have source and drain on one net: Magic's extraction, then each
+# finger given its drawn junction area. signoff extracts from a copy of the cell's
+# configuration without the extracted key, since it refuses a missing netlist.
+JUNCTION_CELLS := diode_up diode_down secondary sense_tap force_tap
+
+extracted: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) $(LAYOUT)/pad_wiring.spice
+
+$(LAYOUT)/%.extracted.spice: $(LAYOUT)/pad_core_drawn.spice cells/%.spice signoff/%.toml scripts/junction_areas.py
+	grep -v '^extracted = ' signoff/$*.toml > $(LAYOUT)/extract_$*.toml
+	$(SIGNOFF) extract $(LAYOUT)/extract_$*.toml $* --out $(LAYOUT)/extract_$* --to $(LAYOUT)/magic \
+	  > $(LAYOUT)/extract_$*.log 2>&1 || { cat $(LAYOUT)/extract_$*.log; exit 1; }
+	$(PYTHON) scripts/junction_areas.py $(LAYOUT)/magic/$*.spice cells/$*.spice --cell $* --out $@
+
+# the assembly's own wiring on PAD, for pad_core in place of an estimate
+$(LAYOUT)/pad_wiring.spice: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) signoff/pad_cell.toml scripts/pad_wiring.py
+	$(SIGNOFF) extract signoff/pad_cell.toml pad_cell --out $(LAYOUT)/extract_pad_cell --to $(LAYOUT)/magic \
+	  > $(LAYOUT)/extract_pad_cell.log 2>&1 || { cat $(LAYOUT)/extract_pad_cell.log; exit 1; }
+	$(PYTHON) scripts/pad_wiring.py $(LAYOUT)/magic/pad_cell.spice $(JUNCTION_CELLS:%=$(LAYOUT)/magic/%.spice) --out $@

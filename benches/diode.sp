@@ -1,6 +1,8 @@
 * Primary diodes: forward drop, finger equivalence and capacitance
 
-.param area_up=270 area_down=195
+* forward-model areas in um2 from the drawn stripes: kit-equivalent and drawn
+.param area_up_equivalent=271.66 area_up_drawn=271.66
+.param area_down_equivalent=196.69 area_down_drawn=196.69
 
 * forward current, swept as a voltage and applied by transconductance
 vsweep sweep 0 0
@@ -8,55 +10,65 @@ vsweep sweep 0 0
 * up diode: PSP alone, kit ESD model alone, both as in the pad core
 xup_psp up_psp 0 diode_up
 gup_psp 0 up_psp sweep 0 1
-dup_kit up_kit 0 diodevdd_mod area={area_up}
+dup_kit up_kit 0 diodevdd_mod area={area_up_equivalent}
 gup_kit 0 up_kit sweep 0 1
 xup_both up_both 0 diode_up
-dup_both up_both 0 esd_fwd_p area={area_up}
+dup_both up_both 0 esd_fwd_p area={area_up_equivalent}
 gup_both 0 up_both sweep 0 1
 
 * down diode: current pulled out of the pad
 xdown_psp down_psp 0 diode_down
 gdown_psp down_psp 0 sweep 0 1
-ddown_kit 0 down_kit diodevss_mod area={area_down}
+ddown_kit 0 down_kit diodevss_mod area={area_down_equivalent}
 gdown_kit down_kit 0 sweep 0 1
 xdown_both down_both 0 diode_down
-ddown_both 0 down_both esd_fwd_n area={area_down}
+ddown_both 0 down_both esd_fwd_n area={area_down_equivalent}
 gdown_both down_both 0 sweep 0 1
 
-* finger equivalence: the primary transistors as one ng=4 instance and as four single fingers
-xup_ng up_ng 0 up_ng 0 sg13_hv_pmos w=24u l=0.5u ng=4 as=162p ad=108p ps=66u pd=36u
+* the same at the drawn areas
+xup_drawn up_drawn 0 diode_up
+dup_drawn up_drawn 0 esd_fwd_p area={area_up_drawn}
+gup_drawn 0 up_drawn sweep 0 1
+xdown_drawn down_drawn 0 diode_down
+ddown_drawn 0 down_drawn esd_fwd_n area={area_down_drawn}
+gdown_drawn down_drawn 0 sweep 0 1
+
+* finger equivalence: four gates of the primaries' stripes as one ng=4 instance and as four
+* single-gate instances, each gate with a 1.26 um by 15.4 um (p+) or 11.15 um (n+) junction on both sides
+xup_ng up_ng 0 up_ng 0 sg13_hv_pmos w=5.04u l=0.5u ng=4 as=77.62p ad=77.62p ps=133.28u pd=133.28u
 gup_ng 0 up_ng sweep 0 1
-xup_f1 up_fingers 0 up_fingers 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-xup_f2 up_fingers 0 up_fingers 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-xup_f3 up_fingers 0 up_fingers 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-xup_f4 up_fingers 0 up_fingers 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
+xup_f1 up_fingers 0 up_fingers 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+xup_f2 up_fingers 0 up_fingers 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+xup_f3 up_fingers 0 up_fingers 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+xup_f4 up_fingers 0 up_fingers 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
 gup_fingers 0 up_fingers sweep 0 1
-xdown_ng down_ng 0 down_ng 0 sg13_hv_nmos w=24u l=0.6u ng=4 as=117p ad=78p ps=51u pd=26u
+xdown_ng down_ng 0 down_ng 0 sg13_hv_nmos w=5.04u l=0.6u ng=4 as=56.20p ad=56.20p ps=99.28u pd=99.28u
 gdown_ng down_ng 0 sweep 0 1
-xdown_f1 down_fingers 0 down_fingers 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-xdown_f2 down_fingers 0 down_fingers 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-xdown_f3 down_fingers 0 down_fingers 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-xdown_f4 down_fingers 0 down_fingers 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
+xdown_f1 down_fingers 0 down_fingers 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+xdown_f2 down_fingers 0 down_fingers 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+xdown_f3 down_fingers 0 down_fingers 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+xdown_f4 down_fingers 0 down_fingers 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
 gdown_fingers down_fingers 0 sweep 0 1
 
-* the same pairs with the forward models across them, as in the pad core
-xup_ng_both up_ng_both 0 up_ng_both 0 sg13_hv_pmos w=24u l=0.5u ng=4 as=162p ad=108p ps=66u pd=36u
-dup_ng_both up_ng_both 0 esd_fwd_p area={area_up}
+* the same pairs with the forward models across them, at the four gates' share of the area
+.param area_up_four={area_up_equivalent * 4 / 7} area_down_four={area_down_equivalent * 4 / 7}
+xup_ng_both up_ng_both 0 up_ng_both 0 sg13_hv_pmos w=5.04u l=0.5u ng=4 as=77.62p ad=77.62p ps=133.28u pd=133.28u
+dup_ng_both up_ng_both 0 esd_fwd_p area={area_up_four}
 gup_ng_both 0 up_ng_both sweep 0 1
-xup_fb1 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-xup_fb2 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-xup_fb3 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-xup_fb4 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=6u l=0.5u ng=1 as=40.5p ad=27p ps=16.5u pd=9u
-dup_fingers_both up_fingers_both 0 esd_fwd_p area={area_up}
+xup_fb1 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+xup_fb2 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+xup_fb3 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+xup_fb4 up_fingers_both 0 up_fingers_both 0 sg13_hv_pmos w=1.26u l=0.5u ng=1 as=19.40p ad=19.40p ps=33.32u pd=33.32u
+dup_fingers_both up_fingers_both 0 esd_fwd_p area={area_up_four}
 gup_fingers_both 0 up_fingers_both sweep 0 1
-xdown_ng_both down_ng_both 0 down_ng_both 0 sg13_hv_nmos w=24u l=0.6u ng=4 as=117p ad=78p ps=51u pd=26u
-ddown_ng_both 0 down_ng_both esd_fwd_n area={area_down}
+xdown_ng_both down_ng_both 0 down_ng_both 0 sg13_hv_nmos w=5.04u l=0.6u ng=4 as=56.20p ad=56.20p ps=99.28u pd=99.28u
+ddown_ng_both 0 down_ng_both esd_fwd_n area={area_down_four}
 gdown_ng_both down_ng_both 0 sweep 0 1
-xdown_fb1 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-xdown_fb2 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-xdown_fb3 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-xdown_fb4 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=6u l=0.6u ng=1 as=29.25p ad=19.5p ps=12.75u pd=6.5u
-ddown_fingers_both 0 down_fingers_both esd_fwd_n area={area_down}
+xdown_fb1 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+xdown_fb2 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+xdown_fb3 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+xdown_fb4 down_fingers_both 0 down_fingers_both 0 sg13_hv_nmos w=1.26u l=0.6u ng=1 as=14.05p ad=14.05p ps=24.82u pd=24.82u
+ddown_fingers_both 0 down_fingers_both esd_fwd_n area={area_down_four}
 gdown_fingers_both down_fingers_both 0 sweep 0 1
 
 * finger equivalence of the clamp transistor's channel, gate and drain at 3.0 V
@@ -94,7 +106,7 @@ xcsense csense sense_tap vdd 0 sense_tap
 .option method=gear
 .control
 set num_threads=1
-save v(up_psp) v(up_kit) v(up_both) v(down_psp) v(down_kit) v(down_both)
+save v(up_psp) v(up_kit) v(up_both) v(down_psp) v(down_kit) v(down_both) v(up_drawn) v(down_drawn)
 + v(up_ng) v(up_fingers) v(down_ng) v(down_fingers)
 + v(up_ng_both) v(up_fingers_both) v(down_ng_both) v(down_fingers_both)
 + i(vprobe_up) v(cup) i(vprobe_down) v(cdown) i(vprobe_secondary) v(csecondary)
@@ -125,6 +137,10 @@ meas dc down_kit_1a33_v find down_kit at=1.33
 meas dc down_both_0a01_v find down_both at=0.01
 meas dc down_both_0a1_v find down_both at=0.1
 meas dc down_both_1a33_v find down_both at=1.33
+let up_drawn = v(up_drawn)
+let down_drawn = -v(down_drawn)
+meas dc up_drawn_1a33_v find up_drawn at=1.33
+meas dc down_drawn_1a33_v find down_drawn at=1.33
 
 * finger equivalence over the whole sweep, relative to the ng instance
 let up_error = abs(v(up_fingers) - v(up_ng)) / abs(v(up_ng))

@@ -5,7 +5,7 @@
 .include benches/sar_network.spice
 .include benches/hbm_tester.spice
 
-Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL VSS budpadguard
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST CONT VDD VDDL VSS budpadguard
 Xsar AOUT TRACK CAP VDD VSS sar_network
 Rtrack TRACK VSS 10k
 Xzap ZAP 0 hbm_tester vzap={vzap}

@@ -10,7 +10,7 @@ Vvdd VDD 0 {vdd}
 Vvddl VDDL 0 {vddl}
 Vsar VSAR 0 {vdd}
 
-Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL 0 budpadguard
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST CONT VDD VDDL 0 budpadguard
 Xsar AOUT TRACK CAP VSAR 0 sar_network
 Vtrack TRACKD 0 {vdd}
 Rtrack TRACKD TRACK 100
@@ -49,6 +49,7 @@ Rsel1 SELD1 SEL1 1k
 Rsel2 SELD2 SEL2 1k
 Rsel3 SELD3 SEL3 1k
 Rtest TESTD TEST 1k
+Rcont TESTD CONT 1k
 
 * tester lines idle
 Rforce FORCE 0 10meg

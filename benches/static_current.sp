@@ -7,7 +7,7 @@ Vvdd VDD 0 {vdd}
 Vvddl VDDL 0 {vddl}
 Vsar VSAR 0 {vdd}
 
-Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL 0 budpadguard
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST CONT VDD VDDL 0 budpadguard
 Xsar AOUT TRACK CAP VSAR 0 sar_network
 Rtrack VSAR TRACK 100
 
@@ -22,6 +22,7 @@ Rsel1 SEL1 0 1k
 Rsel2 SEL2 0 1k
 Rsel3 SEL3 0 1k
 Rtest TEST 0 1k
+Rcont CONT 0 1k
 Rforce FORCE 0 10meg
 Rsense SENSE 0 10meg
 

@@ -1,4 +1,4 @@
-test_sense: sense error against pad 0 with 100 uA forced either way, pad held and open
+test_sense: sense error against pad 0 with 100 uA forced either way, pad held and open, and continuity
 .include cells/budpadguard.spice
 .include benches/sar_network.spice
 
@@ -7,7 +7,7 @@ Vvdd VDD 0 PWL(0 0 2u {vdd})
 Vvddl VDDL 0 PWL(0 0 2.5u 0 3u {vddl})
 Vsar VSAR 0 PWL(0 0 2u {vdd})
 
-Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL 0 budpadguard
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST CONT VDD VDDL 0 budpadguard
 
 * SAR network in hold
 Xsar AOUT TRACK CAP VSAR 0 sar_network
@@ -32,6 +32,11 @@ Rsel2 SEL2 0 1k
 Rsel3 SEL3 0 1k
 Rtest VDDL TEST 1k
 
+* CONT from core logic as well, raised by the loop below for the continuity case
+Vcontinuity CONTINUITY 0 0
+Bcont CONTSRC 0 V = V(VDDL) * V(CONTINUITY)
+Rcont CONTSRC CONT 1k
+
 * tester: force current with 20 ns edges, 1 Gohm output, 5 pF of line; meter of 10 Mohm and 5 pF
 Iforce 0 FORCE PWL(0 0 5u 0 5.02u 100u 8u 100u 8.02u -100u 11u -100u)
 Rforce FORCE 0 1g
@@ -46,12 +51,13 @@ set num_threads=1
 save v(VDD) v(SENSE) v(PAD0) @r.xdut.xpad0.rup[i] @r.xdut.xpad0.rdown[i]
 
 * results gathered across runs; made before the first analysis so that they live in const
-let errors = vector(8) * 0 + 1000
-let pads = vector(8)
+let errors = vector(10) * 0 + 1000
+let pads = vector(10)
 let case = 0
 
-* pad 0 at 0.2 V, mid-supply and VDD - 0.2 V, then open
-while const.case < 4
+* test mode: pad 0 at 0.2 V, mid-supply and VDD - 0.2 V, then open;
+* continuity mode: pad 0 open, forced at its own tap
+while const.case < 5
   if const.case = 1
     alter vshare dc = 0.5
     alter voffset dc = 0
@@ -64,6 +70,9 @@ while const.case < 4
     alter vshare dc = 0.5
     alter voffset dc = 0
     alter rpad0 resistance = 1e12
+  end
+  if const.case = 4
+    alter vcontinuity dc = 1
   end
   tran 2n 11u uic
 
@@ -80,7 +89,7 @@ while const.case < 4
   let const.case = const.case + 1
 end
 
-* open pad: current through pad 0's primary diodes, both gated junctions and forward models
+* continuity mode: current through pad 0's primary diodes, both gated junctions and forward models
 meas tran up_pos avg @r.xdut.xpad0.rup[i] from=7.7u to=8u
 meas tran down_neg avg @r.xdut.xpad0.rdown[i] from=10.7u to=11u
 
@@ -103,12 +112,25 @@ echo "error_high_pos_mv = $&high_pos"
 echo "error_high_neg_mv = $&high_neg"
 echo "error_open_pos_mv = $&open_pos"
 echo "error_open_neg_mv = $&open_neg"
-let worst = vecmax(errors)
+let test_errors = errors[0,7]
+let worst = vecmax(test_errors)
 echo "error_mv = $&worst"
 let open_pad_pos = pads[6]
 let open_pad_neg = pads[7]
 echo "pad_open_pos_v = $&open_pad_pos"
 echo "pad_open_neg_v = $&open_pad_neg"
+
+* continuity mode
+let continuity_pos = errors[8]
+let continuity_neg = errors[9]
+echo "error_continuity_pos_mv = $&continuity_pos"
+echo "error_continuity_neg_mv = $&continuity_neg"
+let continuity_worst = max(continuity_pos, continuity_neg)
+echo "error_continuity_mv = $&continuity_worst"
+let continuity_pad_pos = pads[8]
+let continuity_pad_neg = pads[9]
+echo "pad_continuity_pos_v = $&continuity_pad_pos"
+echo "pad_continuity_neg_v = $&continuity_pad_neg"
 
 * forced current that reaches the pad's own diodes, out of 100 uA each way
 let diode_pos = up_pos * 1e6

@@ -9,7 +9,7 @@
 Vvdd VDD 0 {vdd}
 Vvddl VDDL 0 {vddl}
 
-Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL 0 budpadguard
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST CONT VDD VDDL 0 budpadguard
 Xsar AOUT TRACK CAP VDD 0 sar_network
 
 * SAR tracking throughout
@@ -34,6 +34,7 @@ Rsel1 SELLOW SEL1 1k
 Rsel2 SELLOW SEL2 1k
 Rsel3 SELLOW SEL3 1k
 Rtest SELLOW TEST 1k
+Rcont SELLOW CONT 1k
 
 * tester lines idle
 Rforce FORCE 0 10meg

@@ -32,7 +32,7 @@ Sfloat CORESW VDDL OPEN 0 supply_switch
 Ccore VDDL 0 100p
 Rleak VDDL 0 100k
 
-Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST VDD VDDL 0 budpadguard
+Xdut PAD0 PAD1 PAD2 PAD3 AOUT FORCE SENSE SEL0 SEL1 SEL2 SEL3 TEST CONT VDD VDDL 0 budpadguard
 
 * SAR network tracking, so that AOUT follows only while a channel is on
 Xsar AOUT TRACK CAP VSAR 0 sar_network
@@ -52,6 +52,7 @@ Rsel1 SEL1 0 1k
 Rsel2 SEL2 0 1k
 Rsel3 SEL3 0 1k
 Rtest VDDL TEST 1k
+Rcont CONT 0 1k
 
 * tester lines idle at mid-supply, so a line left alone does not drift
 Rforce FORCE MID 10meg
@@ -64,7 +65,7 @@ Csense SENSE 0 5p
 .control
 set num_threads=1
 save v(VDD) v(VDDL) v(PAD0) v(AOUT) v(SENSE) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
-+ v(xdut.testh) v(xdut.rstb)
++ v(xdut.testh) v(xdut.rstb) v(xdut.conth) v(xdut.cmode) v(xdut.cen0) v(xdut.cen1) v(xdut.cen2) v(xdut.cen3)
 
 * results gathered across runs; made before the first analysis so that they live in const
 let delay = vector(2) * 0 + 1000
@@ -128,6 +129,8 @@ while const.run lt 2
   let live = v(VDD) gt 1.5
   let supply = max(v(VDD), 1e-3)
   let enables = max(max(max(v(xdut.en0), v(xdut.en1)), max(v(xdut.en2), v(xdut.en3))), v(xdut.testh))
+  let enables = max(enables, max(max(v(xdut.cen0), v(xdut.cen1)), max(v(xdut.cen2), v(xdut.cen3))))
+  let enables = max(enables, max(v(xdut.conth), v(xdut.cmode)))
   let const.enable_share[const.run] = vecmax(enables * live / supply)
   let const.reset_share[const.run] = vecmax(v(xdut.rstb) * live / supply)
   let const.run = const.run + 1

@@ -1,24 +1,28 @@
 * channel: T-switch from a pad to the mux output
 
-.subckt channel IN OUT EN ENB VDD VSS
+.subckt channel IN OUT EN ENB PADHIGH PADLOW VDD VSS
 
 * gate drivers
+* The off levels come from PADHIGH and PADLOW, the higher of VDD and the pad and the
+* lower of VSS and the pad, so S1 stays off with its pad driven past a rail in the
+* continuity test. They sit at the rails otherwise.
 * 4 um / 2 um: 40 um2 of pfet gate on the off net, switched within 1 ns at ss
 XMon_p on ENB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
-XMon_n on ENB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XMoff_p off EN VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMon_n on ENB PADLOW VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMoff_p off EN PADHIGH PADHIGH sg13_hv_pmos w=4u l=0.5u ng=1
 XMoff_n off EN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 
 * S1, pad to mid
-* 11 um / 40 um: this ratio keeps R(v) flattest over the three corners, dR under 90 ohm
-* at 0.14 pF; the smaller drain side of the even finger count faces the pad
+* 11 um / 39.2 um: the nfet weakens faster with heat than the pfet, so the ratio that keeps
+* R(v) flattest cold makes the low end steep at ff, 125 C; this one holds dR times C under
+* 60 ps at ss, tt and ff; the smaller drain side of the even finger count faces the pad
 XM1n IN on MID VSS sg13_hv_nmos w=11u l=0.6u ng=2
-XM1p IN off MID well1 sg13_hv_pmos w=40u l=0.5u ng=8
+XM1p IN off MID well1 sg13_hv_pmos w=39.2u l=0.5u ng=8
 
 * S1 well, to the pad when on, to well_high when off
 * The pfet tie alone turns off below its threshold, so an nfet holds the well at low levels.
 * 1 um: only the well capacitance moves through them
-XM1tie_p well1 gate2p IN well1 sg13_hv_pmos w=1u l=0.5u ng=1
+XM1tie_p well1 off IN well1 sg13_hv_pmos w=1u l=0.5u ng=1
 XM1tie_n well1 on IN VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * The parking pfets sit in the well they park to (well_high, below), so their drain
 * junction on the switched well stays reverse biased while it follows the signal, and a
@@ -37,7 +41,7 @@ XMshunt MID gate2nb VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 * S2, mid to output
 * same as S1, drain side toward the shared output
 XM2n OUT gate2n MID VSS sg13_hv_nmos w=11u l=0.6u ng=2
-XM2p OUT gate2p MID well2 sg13_hv_pmos w=40u l=0.5u ng=8
+XM2p OUT gate2p MID well2 sg13_hv_pmos w=39.2u l=0.5u ng=8
 
 * S2 well, to mid when on, to well_high when off
 * 1 um: as for S1

@@ -2,8 +2,13 @@
 
 .subckt rail_clamp VDD VSS
 * 1.64 Mohm and 2.65 pF: 4.35 us typical, 2.33 us at ff and 125 C
-xtimer_resistor VDD timer VSS rhigh w=0.5u l=50u b=9
-xtimer_capacitor timer VSS cap_cmim w=42u l=42u
+* drawn as 16 segments of 31 um, the same length as ten of 50 um
+xtimer_resistor VDD timer VSS rhigh w=0.5u l=31u b=15
+* four 20.97 um units, the capacitance of one 42 um plate (the generator stops at 30 um)
+xtimer_capacitor0 timer VSS cap_cmim w=20.97u l=20.97u
+xtimer_capacitor1 timer VSS cap_cmim w=20.97u l=20.97u
+xtimer_capacitor2 timer VSS cap_cmim w=20.97u l=20.97u
+xtimer_capacitor3 timer VSS cap_cmim w=20.97u l=20.97u
 
 * first inverter, pfet four times wide so it trips a little above VDD/2
 * 16 um: keeps the second stage's 48 um of gate within 1 V of the rail

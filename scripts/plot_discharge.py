@@ -21,19 +21,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     figure, (full, early) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    for entry in args.raw:
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, entry in enumerate(args.raw):
         label, _, path = entry.partition("=")
         try:
             vectors = read_raw(path)
         except RawError as error:
             print(f"plot: {error}", file=sys.stderr)
             return 1
+        colour = colours[index % len(colours)]
         time_ns = vectors["time"] * 1e9
         pad = abs(vectors["v(zap)"])
-        for axis in (full, early):
-            axis.plot(time_ns, pad, label=f"pad, {label}")
         rail = abs(vectors["v(vdd)"] - vectors["v(vss)"])
-        full.plot(time_ns, rail, linestyle="--", label=f"VDD-VSS, {label}")
+        for axis in (full, early):
+            axis.plot(time_ns, pad, color=colour, label=f"pad, {label}")
+            axis.plot(time_ns, rail, color=colour, linestyle="--", label=f"VDD-VSS, {label}")
 
     full.set_xlim(0, 1000)
     early.set_xlim(0, 20)
@@ -42,7 +44,10 @@ def main(argv=None):
         axis.set_xlabel("time (ns)")
         axis.set_ylabel("|V| (V)")
         axis.grid(True, linewidth=0.3)
-    full.legend(fontsize=7)
+    full.set_title("to 1 us", fontsize=8)
+    early.set_title("first 20 ns", fontsize=8)
+    for axis in (full, early):
+        axis.legend(fontsize=7)
     if args.title:
         figure.suptitle(args.title, fontsize=9)
     figure.tight_layout()

@@ -3,7 +3,8 @@
 Reads the expanded netlist that ngspice writes with `listing e` and the run's raw file,
 and prints stress_v for every MOS device but the primaries, and primary_oxide_v and
 primary_junction_v for the primaries, which are judged against their oxide and
-junction limits instead.
+junction limits instead. Each --group NAME=REGEX adds NAME_stress_v, the largest
+voltage across the devices whose path matches.
 """
 
 import argparse
@@ -83,6 +84,33 @@ def primary_stress(device, vectors, time):
     return float(oxide), float(reverse)
 
 
+def parse_group(text):
+    name, sep, pattern = text.partition("=")
+    if not sep or not re.fullmatch(r"[a-z][a-z0-9_]*", name) or not pattern:
+        raise StressError(f"group '{text}' is not NAME=REGEX")
+    try:
+        return name, re.compile(pattern)
+    except re.error as error:
+        raise StressError(f"group {name}: {error}") from error
+
+
+def group_stress(devices, vectors, time, groups):
+    """Worst device of each group: name to (value, device, pair, time)."""
+    found = {}
+    for name, pattern in groups:
+        worst = None
+        for device in devices:
+            if not pattern.search(device["name"]):
+                continue
+            value, pair, when = device_stress(device, vectors, time)
+            if worst is None or value > worst[0]:
+                worst = (value, device["name"], pair, when)
+        if worst is None:
+            raise StressError(f"group {name}: no device matches {pattern.pattern}")
+        found[name] = worst
+    return found
+
+
 def evaluate(devices, vectors, primary_pattern):
     if "time" not in vectors:
         raise StressError("the raw file has no time vector")
@@ -114,6 +142,8 @@ def main(argv=None):
     parser.add_argument("--primary", default=r"\.x(up|down)\.",
                         help="regular expression on the device path that marks a primary")
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    parser.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
+                        help="also print NAME_stress_v over the devices whose path matches")
     parser.add_argument("--nodes", action="store_true",
                         help="print the MOS terminal nodes as a save list for ngspice and stop")
     args = parser.parse_args(argv)
@@ -127,15 +157,20 @@ def main(argv=None):
         print(" ".join(f"v({node})" for node in nodes))
         return 0
     try:
+        groups = [parse_group(text) for text in args.group]
         devices = read_devices(args.listing)
         vectors = read_raw(args.raw)
         worst, oxide, junction = evaluate(devices, vectors, args.primary)
+        grouped = group_stress(devices, vectors, vectors["time"], groups)
     except (StressError, RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     value, name, pair, when = worst
     print(f"worst device {name} across {pair} at {when * 1e9:.3f} ns")
     print(f"{args.prefix}stress_v = {value:.4f}")
+    for group, (value, name, pair, when) in grouped.items():
+        print(f"worst {group} device {name} across {pair} at {when * 1e9:.3f} ns")
+        print(f"{args.prefix}{group}_stress_v = {value:.4f}")
     if oxide is not None:
         print(f"{args.prefix}primary_oxide_v = {oxide:.4f}")
         print(f"{args.prefix}primary_junction_v = {junction:.4f}")

@@ -90,3 +90,40 @@ def test_missing_node_fails(tmp_path):
 def test_unmatched_primary_fails(tmp_path):
     assert run(tmp_path, ["n.xa.xm1.nsg13_hv_nmos a g 0 0 x:sg13g2_hv_nmos_psp"],
                {"v(a)": np.ones_like(TIME), "v(g)": np.ones_like(TIME)}, "--primary", r"\.xup\.") == 1
+
+
+SWITCHES = ["n.xdut.xsense0.xpassn.nsg13_hv_nmos tap sense gn 0 x:sg13g2_hv_nmos_psp",
+            "n.xdut.xforce.xpassn.nsg13_hv_nmos aout force gn 0 x:sg13g2_hv_nmos_psp",
+            "n.xdut.xpad0.xforce.xup.nsg13_hv_pmos ftap g ftap vdd x:sg13g2_hv_pmos_psp"]
+SWITCH_VOLTS = {"v(tap)": np.full_like(TIME, 4.5), "v(sense)": np.full_like(TIME, 1.0),
+                "v(aout)": np.full_like(TIME, 0.5), "v(force)": np.full_like(TIME, 2.5),
+                "v(gn)": np.zeros_like(TIME), "v(ftap)": np.full_like(TIME, 6.0),
+                "v(g)": np.zeros_like(TIME), "v(vdd)": np.zeros_like(TIME)}
+GROUPS = ["--group", r"sense_switch=^xdut\.xsense\d+\.", "--group", r"force_switch=^xdut\.xforce(tap\d+)?\."]
+
+
+def test_switch_groups_known(tmp_path, capsys):
+    assert run(tmp_path, SWITCHES, SWITCH_VOLTS, "--primary", "", *GROUPS) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["sense_switch_stress_v"] == pytest.approx(4.5, abs=1e-6)
+    # the force tap's own pair is in the pad core, not a force switch
+    assert found["force_switch_stress_v"] == pytest.approx(2.5, abs=1e-6)
+    assert found["stress_v"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_switch_group_worst_either_order(tmp_path, capsys):
+    devices = SWITCHES[:2] + ["n.xdut.xforcetap0.xpassn.nsg13_hv_nmos ftap force gn 0 x:sg13g2_hv_nmos_psp"]
+    for order in (devices, devices[::-1]):
+        assert run(tmp_path, order, SWITCH_VOLTS, "--primary", "", *GROUPS) == 0
+        out = capsys.readouterr().out
+        assert figures(out)["force_switch_stress_v"] == pytest.approx(6.0, abs=1e-6)
+        assert "worst force_switch device xdut.xforcetap0.xpassn" in out
+
+
+def test_group_without_device_fails(tmp_path):
+    assert run(tmp_path, SWITCHES[:1], SWITCH_VOLTS, "--primary", "", *GROUPS) == 1
+
+
+def test_garbled_group_fails(tmp_path):
+    for group in ("force_switch", "force_switch=", "Force=x", "force_switch=(unclosed"):
+        assert run(tmp_path, SWITCHES, SWITCH_VOLTS, "--primary", "", "--group", group) == 1
