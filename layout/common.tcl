@@ -1,6 +1,8 @@
 # Shared drawing procedures of the pad-cell layout
 
-set layout_dir build/layout
+if {![info exists layout_dir]} {
+    set layout_dir build/layout
+}
 file mkdir $layout_dir
 
 # path and junction records, read by scripts/layout_figures.py; kept when a leaf script
