@@ -78,16 +78,25 @@ clean:
 # configuration without the extracted key, since it refuses a missing netlist.
 JUNCTION_CELLS := diode_up diode_down secondary sense_tap force_tap
 
-extracted: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) $(LAYOUT)/pad_wiring.spice
+extracted: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) $(LAYOUT)/pad_wiring.spice $(LAYOUT)/pad_cell.extracted.spice
 
 $(LAYOUT)/%.extracted.spice: $(LAYOUT)/pad_core_drawn.spice cells/%.spice signoff/%.toml scripts/junction_areas.py
 	grep -v '^extracted = ' signoff/$*.toml > $(LAYOUT)/extract_$*.toml
 	$(SIGNOFF) extract $(LAYOUT)/extract_$*.toml $* --out $(LAYOUT)/extract_$* --to $(LAYOUT)/magic \
 	  > $(LAYOUT)/extract_$*.log 2>&1 || { cat $(LAYOUT)/extract_$*.log; exit 1; }
-	$(PYTHON) scripts/junction_areas.py $(LAYOUT)/magic/$*.spice cells/$*.spice --cell $* --out $@
+	$(PYTHON) scripts/junction_areas.py $(LAYOUT)/magic/$*.spice --schematic cells/$*.spice $* --out $@
 
-# the assembly's own wiring on PAD, for pad_core in place of an estimate
-$(LAYOUT)/pad_wiring.spice: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) signoff/pad_cell.toml scripts/pad_wiring.py
-	$(SIGNOFF) extract signoff/pad_cell.toml pad_cell --out $(LAYOUT)/extract_pad_cell --to $(LAYOUT)/magic \
+# the assembly: its own wiring on PAD for pad_core in place of an estimate, and its
+# extraction with the drawn junction areas for its own configuration
+$(LAYOUT)/magic/pad_cell.spice: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice)
+	grep -v '^extracted = ' signoff/pad_cell.toml > $(LAYOUT)/extract_pad_cell.toml
+	$(SIGNOFF) extract $(LAYOUT)/extract_pad_cell.toml pad_cell --out $(LAYOUT)/extract_pad_cell --to $(LAYOUT)/magic \
 	  > $(LAYOUT)/extract_pad_cell.log 2>&1 || { cat $(LAYOUT)/extract_pad_cell.log; exit 1; }
-	$(PYTHON) scripts/pad_wiring.py $(LAYOUT)/magic/pad_cell.spice $(JUNCTION_CELLS:%=$(LAYOUT)/magic/%.spice) --out $@
+
+$(LAYOUT)/pad_wiring.spice: $(LAYOUT)/magic/pad_cell.spice scripts/pad_wiring.py
+	$(PYTHON) scripts/pad_wiring.py $< $(JUNCTION_CELLS:%=$(LAYOUT)/magic/%.spice) --out $@
+
+$(LAYOUT)/pad_cell.extracted.spice: $(LAYOUT)/magic/pad_cell.spice scripts/junction_areas.py
+	$(PYTHON) scripts/junction_areas.py $< $(foreach cell,$(JUNCTION_CELLS),--schematic cells/$(cell).spice $(cell)) \
+	  --instance diode_up=xup --instance diode_down=xdown --instance secondary=xsecondary \
+	  --instance sense_tap=xsense --instance force_tap=xforce --out $@

@@ -1,8 +1,8 @@
 * Primary diodes: forward drop, finger equivalence and capacitance
 
-* forward-model areas in um2 from the drawn stripes: kit-equivalent and drawn
-.param area_up_equivalent=271.66 area_up_drawn=271.66
-.param area_down_equivalent=196.69 area_down_drawn=196.69
+* forward-model areas in um2 from the drawn stripes, kit-equivalent and drawn, written by make layout
+.include ../build/layout/pad_core_drawn.spice
+.param area_up_equivalent={area_up_fwd} area_down_equivalent={area_down_fwd}
 
 * forward current, swept as a voltage and applied by transconductance
 vsweep sweep 0 0

@@ -1,85 +1,85 @@
 * Pad cores with one primary missing, for the continuity test
 * Each is cells/pad_core.spice less one primary transistor and its forward model, and
-* must otherwise follow that file.
+* must otherwise follow that file, whose include gives the parameters.
 
 .subckt pad_core_no_up PAD INT TAP FTAP VDDW VDDE VSSW VSSE
 
 * down primary alone; the up primary and its forward model are left out
-xdown pad_metal down_rail diode_down
-ddown down_rail pad_metal esd_fwd_n area=195
+xdown pad_down down_rail diode_down
+ddown down_rail pad_down esd_fwd_n area={area_down_fwd}
 
 * secondary pair behind the series resistor
-xsecondary pad_metal INT vdd vss secondary
-dsecondary_up INT vdd esd_fwd_p area=20
-dsecondary_down vss INT esd_fwd_n area=16
+xsecondary PAD INT vdd vss secondary
+dsecondary_up INT vdd esd_fwd_p area={area_secondary_up_fwd}
+dsecondary_down vss INT esd_fwd_n area={area_secondary_down_fwd}
 
 * sense tap, taken at the pad itself
 xsense PAD TAP vdd vss sense_tap
-dsense_up TAP vdd esd_fwd_p area=3
-dsense_down vss TAP esd_fwd_n area=2.5
+dsense_up TAP vdd esd_fwd_p area={area_sense_up_fwd}
+dsense_down vss TAP esd_fwd_n area={area_sense_down_fwd}
 
 * force tap, beside the sense tap
 xforce PAD FTAP vdd vss force_tap
-dforce_up FTAP vdd esd_fwd_p area=0.6
-dforce_down vss FTAP esd_fwd_n area=0.6
+dforce_up FTAP vdd esd_fwd_p area={area_force_up_fwd}
+dforce_down vss FTAP esd_fwd_n area={area_force_down_fwd}
 
 xclamp clamp_vdd clamp_vss rail_clamp
 
-* Metal of the discharge path, estimated until the core is drawn: 0.2 ohm from
-* the pad through either diode and the clamp to the far rail at the cell centre.
-rpad PAD pad_metal 0.04
-rup up_rail vdd 0.06
-rdown down_rail vss 0.06
-rclamp_vdd vdd clamp_vdd 0.05
-rclamp_vss clamp_vss vss 0.05
+* discharge path metal and vias of the drawn cell
+rpad_up PAD pad_up {r_pad_up}
+rpad_down PAD pad_down {r_pad_down}
+rup up_rail vdd {r_up_rail}
+rdown down_rail vss {r_down_rail}
+rclamp_vdd vdd clamp_vdd {r_clamp_vdd}
+rclamp_vss clamp_vss vss {r_clamp_vss}
 
-* rail segments, estimated: 0.1 ohm between adjacent pad cells
-rvdd_west VDDW vdd 0.05
-rvdd_east vdd VDDE 0.05
-rvss_west VSSW vss 0.05
-rvss_east vss VSSE 0.05
+* rails, half a cell either side of its centre
+rvdd_west VDDW vdd {r_rail_vdd / 2}
+rvdd_east vdd VDDE {r_rail_vdd / 2}
+rvss_west VSSW vss {r_rail_vss / 2}
+rvss_east vss VSSE {r_rail_vss / 2}
 
-* pad wiring, estimated wire load
-cpad PAD vss 30f
+* the assembly's straps on PAD, extracted
+cpad PAD vss {c_pad_wiring}
 .ends pad_core_no_up
 
 .subckt pad_core_no_down PAD INT TAP FTAP VDDW VDDE VSSW VSSE
 
 * up primary alone; the down primary and its forward model are left out
-xup pad_metal up_rail diode_up
-dup pad_metal up_rail esd_fwd_p area=270
+xup pad_up up_rail diode_up
+dup pad_up up_rail esd_fwd_p area={area_up_fwd}
 
 * secondary pair behind the series resistor
-xsecondary pad_metal INT vdd vss secondary
-dsecondary_up INT vdd esd_fwd_p area=20
-dsecondary_down vss INT esd_fwd_n area=16
+xsecondary PAD INT vdd vss secondary
+dsecondary_up INT vdd esd_fwd_p area={area_secondary_up_fwd}
+dsecondary_down vss INT esd_fwd_n area={area_secondary_down_fwd}
 
 * sense tap, taken at the pad itself
 xsense PAD TAP vdd vss sense_tap
-dsense_up TAP vdd esd_fwd_p area=3
-dsense_down vss TAP esd_fwd_n area=2.5
+dsense_up TAP vdd esd_fwd_p area={area_sense_up_fwd}
+dsense_down vss TAP esd_fwd_n area={area_sense_down_fwd}
 
 * force tap, beside the sense tap
 xforce PAD FTAP vdd vss force_tap
-dforce_up FTAP vdd esd_fwd_p area=0.6
-dforce_down vss FTAP esd_fwd_n area=0.6
+dforce_up FTAP vdd esd_fwd_p area={area_force_up_fwd}
+dforce_down vss FTAP esd_fwd_n area={area_force_down_fwd}
 
 xclamp clamp_vdd clamp_vss rail_clamp
 
-* Metal of the discharge path, estimated until the core is drawn: 0.2 ohm from
-* the pad through either diode and the clamp to the far rail at the cell centre.
-rpad PAD pad_metal 0.04
-rup up_rail vdd 0.06
-rdown down_rail vss 0.06
-rclamp_vdd vdd clamp_vdd 0.05
-rclamp_vss clamp_vss vss 0.05
+* discharge path metal and vias of the drawn cell
+rpad_up PAD pad_up {r_pad_up}
+rpad_down PAD pad_down {r_pad_down}
+rup up_rail vdd {r_up_rail}
+rdown down_rail vss {r_down_rail}
+rclamp_vdd vdd clamp_vdd {r_clamp_vdd}
+rclamp_vss clamp_vss vss {r_clamp_vss}
 
-* rail segments, estimated: 0.1 ohm between adjacent pad cells
-rvdd_west VDDW vdd 0.05
-rvdd_east vdd VDDE 0.05
-rvss_west VSSW vss 0.05
-rvss_east vss VSSE 0.05
+* rails, half a cell either side of its centre
+rvdd_west VDDW vdd {r_rail_vdd / 2}
+rvdd_east vdd VDDE {r_rail_vdd / 2}
+rvss_west VSSW vss {r_rail_vss / 2}
+rvss_east vss VSSE {r_rail_vss / 2}
 
-* pad wiring, estimated wire load
-cpad PAD vss 30f
+* the assembly's straps on PAD, extracted
+cpad PAD vss {c_pad_wiring}
 .ends pad_core_no_down

@@ -221,9 +221,12 @@ namespace eval ::force_tap_layout {
             paint_box metal2 [expr {$rx1 - 0.32}] $y0 $x1 [expr {$y0 + 0.4}]
         }
 
-        # VSS on TopMetal1 over the south-west corner of the n+ stripe's ring,
-        # VDD on TopMetal2 over that of the p+ stripe's ring
-        foreach {name x0 y0 top} [list VSS $block_x $south 6 VDD $up_x $up_y 7] {
+        # VSS up to Metal4 over the south-east corner of the n+ stripe's ring, VDD up to
+        # Metal3 over the south-west corner of the p+ stripe's ring, so that Metal3 can
+        # rise to VDD from the south edge clear of the VSS stack; the pad straps pass
+        # over the cell on TopMetal2
+        set vss_x [expr {$block_x + $width - 2.6}]
+        foreach {name x0 y0 top} [list VSS $vss_x $south 4 VDD $up_x $up_y 3] {
             paint_box via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 2.5}] [expr {$y0 + $tap_width - 0.1}]
             stack $x0 $y0 [expr {$x0 + 2.6}] [expr {$y0 + 2.6}] 2 $top
             port_label $name metal$top $x0 $y0 [expr {$x0 + 2.6}] [expr {$y0 + 2.6}]
@@ -234,19 +237,3 @@ namespace eval ::force_tap_layout {
 ::force_tap_layout::draw
 namespace delete ::force_tap_layout
 write_cell force_tap
-
-# Magic writes rppd without EXTBlock (111/0): it is added to every resistor
-# cell of the written GDS, the poly grown by 0.18 um (Rppd.d)
-exec python3 -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly = layout.layer(5, 0)
-block = layout.layer(111, 0)
-grow = int(round(0.18 / layout.dbu))
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd_") and cell.shapes(block).is_empty():
-        cell.shapes(block).insert(cell.bbox_per_layer(poly).enlarged(grow, grow))
-layout.write(sys.argv[1])
-} build/layout/force_tap.gds

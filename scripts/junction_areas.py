@@ -54,7 +54,7 @@ def parse_device(line):
     return words[0], positional[:-1], positional[-1], params
 
 
-def schematic_devices(path, cell):
+def schematic_devices(path, cell, instance=None):
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
@@ -71,15 +71,15 @@ def schematic_devices(path, cell):
         elif inside:
             device = parse_device(line)
             if device:
-                devices.append(device)
+                devices.append(device + (instance,))
     if not devices:
         raise NetlistError(f"{path} has no MOS device in subcircuit {cell}")
     return devices
 
 
 def finger_share(device):
-    """Width, length and junction figures of one finger of a schematic device."""
-    _, nodes, model, params = device
+    """Model, width, length, junction figures and instance of one finger of a schematic device."""
+    _, nodes, model, params, instance = device
     fingers = int(value(params.get("ng", "1")))
     try:
         share = {key: value(params[key]) / fingers for key in JUNCTION_KEYS}
@@ -87,7 +87,12 @@ def finger_share(device):
         length = value(params["l"])
     except KeyError as error:
         raise NetlistError(f"schematic device {device[0]} has no {error.args[0]}") from error
-    return model, width, length, share
+    return model, width, length, share, instance
+
+
+def net(node):
+    """An extraction with resistance names a net's pieces NET__*."""
+    return node.split("__")[0]
 
 
 def fix(extracted_text, devices):
@@ -96,16 +101,20 @@ def fix(extracted_text, devices):
     fixed = 0
     for line in joined_lines(extracted_text):
         device = parse_device(line)
-        if device is None or device[1][0] != device[1][2]:
+        if device is None or net(device[1][0]) != net(device[1][2]):
             out.append(line)
             continue
-        _, _, model, params = device
+        _, nodes, model, params = device
         width, length = value(params["w"]), value(params["l"])
-        match = [share for share_model, share_width, share_length, share in shares
+        # in a flat assembly a leaf's inner nets, the gate among them, carry its instance name
+        match = [share for share_model, share_width, share_length, share, instance in shares
                  if share_model == model and abs(share_width - width) <= 0.01 * width
-                 and abs(share_length - length) <= 0.01 * length]
+                 and abs(share_length - length) <= 0.01 * length
+                 and (instance is None or nodes[1].startswith(instance + "_"))]
         if not match:
             raise NetlistError(f"no schematic device with source on drain fits {line.split()[0]}")
+        if any(share != match[0] for share in match[1:]):
+            raise NetlistError(f"schematic devices of other areas fit {line.split()[0]} alike")
         for key, figure in match[0].items():
             unit = "p" if key in ("as", "ad") else "u"
             line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={figure / SCALE[unit]:.6g}{unit}", line)
@@ -121,19 +130,25 @@ def fix(extracted_text, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extracted")
-    parser.add_argument("schematic")
-    parser.add_argument("--cell", required=True)
+    parser.add_argument("--schematic", nargs=2, action="append", required=True,
+                        metavar=("FILE", "CELL"), help="a subcircuit whose devices the extraction holds")
+    parser.add_argument("--instance", action="append", default=[], metavar="CELL=NAME",
+                        help="in a flat assembly, the instance name of a leaf")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         with open(args.extracted, encoding="utf-8") as handle:
             extracted = handle.read()
-        text, fixed = fix(extracted, schematic_devices(args.schematic, args.cell))
+        instances = dict(entry.split("=", 1) for entry in args.instance)
+        devices = [device for path, cell in args.schematic
+                   for device in schematic_devices(path, cell, instances.get(cell))]
+        text, fixed = fix(extracted, devices)
     except (OSError, NetlistError) as error:
         print(f"junction_areas: {error}", file=sys.stderr)
         return 1
+    cells = ", ".join(cell for _, cell in args.schematic)
     with open(args.out, "w", encoding="utf-8") as handle:
-        handle.write(f"* {args.cell}: Magic's extraction with drawn junction areas, written by "
+        handle.write(f"* Magic's extraction with drawn junction areas from {cells}, written by "
                      "scripts/junction_areas.py\n")
         handle.write(text)
     print(f"{args.out}: {fixed} fingers with source on drain")

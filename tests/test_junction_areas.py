@@ -57,7 +57,7 @@ def test_garbled_value_fails():
 def test_missing_files_fail(tmp_path):
     with pytest.raises(junction_areas.NetlistError, match="cannot read"):
         junction_areas.schematic_devices(str(tmp_path / "none.spice"), "cell")
-    assert junction_areas.main([str(tmp_path / "none.spice"), SCHEMATIC, "--cell", "cell",
+    assert junction_areas.main([str(tmp_path / "none.spice"), "--schematic", SCHEMATIC, "cell",
                                 "--out", str(tmp_path / "out.spice")]) == 1
 
 
@@ -67,3 +67,44 @@ def test_cell_without_shorted_devices_fails(tmp_path):
                          " w=1u l=0.5u\n.ends cell\n")
     with pytest.raises(junction_areas.NetlistError, match="no extracted device"):
         junction_areas.fix(extracted.read_text(), junction_areas.schematic_devices(SCHEMATIC, "cell"))
+
+
+def test_pieces_of_one_net_count_as_one():
+    extracted = ".subckt cell PAD OUT VDD\nX0 PAD__t1 gate PAD__t0 VDD__t0 sg13_hv_pmos ad=10p pd=15u as=0 ps=0" \
+                " w=1.26u l=0.5u\n.ends cell\n"
+    text, count = junction_areas.fix(extracted, junction_areas.schematic_devices(SCHEMATIC, "cell"))
+    assert count == 1
+    line = [text_line for text_line in text.splitlines() if text_line.startswith("X0")][0]
+    assert junction_areas.value(params(line)["as"]) == pytest.approx(20e-12)
+
+
+def test_devices_of_two_cells(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A VDD\nxsmall A gate A VDD sg13_hv_pmos w=1u l=0.5u ng=1"
+                     " as=2p ad=2p ps=6u pd=6u\n.ends other\n")
+    extracted = tmp_path / "flat.spice"
+    extracted.write_text("X0 PAD g PAD VDD sg13_hv_pmos ad=10p pd=15u as=0 ps=0 w=1.26u l=0.5u\n"
+                         "X1 A g A VDD sg13_hv_pmos ad=0 pd=0 as=9p ps=9u w=1u l=0.5u\n")
+    out = tmp_path / "out.spice"
+    assert junction_areas.main([str(extracted), "--schematic", SCHEMATIC, "cell", "--schematic", str(other),
+                                "other", "--out", str(out)]) == 0
+    lines = {line.split()[0]: line for line in out.read_text().splitlines() if line.startswith("X")}
+    assert junction_areas.value(params(lines["X0"])["as"]) == pytest.approx(20e-12)
+    assert junction_areas.value(params(lines["X1"])["ad"]) == pytest.approx(2e-12)
+
+
+def test_instance_tells_alike_fingers_apart(tmp_path):
+    twin = tmp_path / "twin.spice"
+    twin.write_text(".subckt twin A VDD\nxsmall A gate A VDD sg13_hv_pmos w=1.26u l=0.5u ng=1"
+                    " as=3p ad=3p ps=7u pd=7u\n.ends twin\n")
+    extracted = tmp_path / "flat.spice"
+    extracted.write_text("X0 PAD xup_gate PAD VDD sg13_hv_pmos ad=10p pd=15u as=0 ps=0 w=1.26u l=0.5u\n"
+                         "X1 A xtwin_gate A VDD sg13_hv_pmos ad=0 pd=0 as=9p ps=9u w=1.26u l=0.5u\n")
+    out = tmp_path / "out.spice"
+    arguments = [str(extracted), "--schematic", SCHEMATIC, "cell", "--schematic", str(twin), "twin",
+                 "--out", str(out)]
+    assert junction_areas.main(arguments) == 1
+    assert junction_areas.main(arguments + ["--instance", "cell=xup", "--instance", "twin=xtwin"]) == 0
+    lines = {line.split()[0]: line for line in out.read_text().splitlines() if line.startswith("X")}
+    assert junction_areas.value(params(lines["X0"])["as"]) == pytest.approx(20e-12)
+    assert junction_areas.value(params(lines["X1"])["as"]) == pytest.approx(3e-12)

@@ -1,6 +1,6 @@
 # Continuity test notes
 
-Figures in this note come from `signoff sim` runs of the named benches on the schematic (no layout exists yet), at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
+Figures in this note come from `signoff sim` runs of the named benches with the leaves' schematics (`--schematic`) and the pad core's path figures as the file stood, at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
 
 The macro has two test modes. In test mode (TEST high) the selected channel stays on, FORCE is tied to AOUT and the selected pad's sense switch ties its sense tap to SENSE, so a current forced with the pad held measures the channel and the series resistor. In continuity mode (TEST and CONT high) the selected channel is off, the AOUT force switch is off, and FORCE reaches the selected pad through its own force tap. SENSE still reads the pad through the sense tap. With the pad open, 100 uA forced either way crosses the pad's own primaries, and the sensed voltage tells whether both are there. CONT without TEST does nothing.
 
@@ -23,7 +23,45 @@ An off channel's S1 has its pad on one side. In continuity mode the pad goes abo
 
 From `signoff sim` of test_sense (pad 0 selected, the others at mid-supply behind 1 kohm, SAR network in hold) and missing_primary.
 
-FIGURES
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| error_mv, test mode, pad held or open | 0.47 | 0.42 | 0.81 | 1 mV |
+| error_continuity_mv, continuity mode, pad open | 0.82 | 1.30 | 1.28 | |
+| diode_current_pos_ua | 90.3 | 90.1 | 86.5 | 90 uA |
+| diode_current_neg_ua | 79.7 | 71.1 | 76.2 | 90 uA |
+| missing_up_shift_mv | 82.5 | 67.0 | 103.2 | |
+| missing_down_shift_mv | 65.6 | 50.3 | 79.9 | |
+| missing_primary_shift_mv | 65.6 | 50.3 | 79.9 | 50 mV |
+
+The tt and ff columns of test_sense were run before the pad core took its drawn path figures, the ss column and missing_primary after. One test_sense run at tt on the drawn figures stopped with a time step too small at pad 0's up forward model during the supply ramp of the mid-supply case.
+
+Where the forced current goes at ss, -100 uA, in uA (from device probes in a copy of the bench):
+
+| Path | Current |
+|---|---|
+| pad 0's primaries | 71 |
+| FORCE line: n+ junctions and low selectors of the three idle force tap switches | 6.9 |
+| FORCE line: the AOUT force switch's junctions and selector | 3.6 |
+| FORCE line: the selected force tap switch's own drain junction and selector | 2.1 |
+| force tap node: the switch's source junction, the tap's pair, pad_level | 2.4 |
+| secondary pair at INT | 6.0 |
+| sense switch, feeding the SENSE line's junctions | 4.0 |
+| sense tap pair, S1 and its driver junctions | 2.1 |
+
+The row of 90 uA is missed at every corner. Above VDD the secondary alone takes 5 to 6 uA, because its junctions sit at the pad's own level. Below VSS every n+ diffusion on FORCE and on SENSE is forward biased, and FORCE sits 33 mV (ss) past the pad, across the tap's 200 ohm and the switch, so its junctions conduct about five times more per area than the primaries. Closing the row needs fewer or smaller nfet diffusions on the two lines, or a secondary with less area, and both lie outside the force tap.
+
+The missing-primary row holds with 0.3 mV to spare at ss, where the thermal voltage is smallest. The secondary's 16 um2 of n+ carries most of the current once the down primary is gone, and the sense and force taps most of the rest, so a smaller force pair or tap resistor gains little: 150 ohm instead of 200 gave 0.7 mV more, a 1 um2 pair 0.9 mV less.
+
+## Discharge stress of the switches
+
+scripts/stress.py prints sense_switch_stress_v and force_switch_stress_v beside stress_v. The force tap switch is now the worst device in PS and in every pin-to-pin mode, since its tap pair is smaller than the sense tap's and clamps FTAP less. Before the drawn path figures, at ss and 125 C:
+
+| Bench | stress_v | sense switches | force switches |
+|---|---|---|---|
+| hbm_ps | 4.67 | 4.48 | 4.67 |
+| hbm_nd | 4.57 | 4.57 | 4.05 |
+| hbm_ptp_near_pos | 4.90 | 4.73 | 4.90 |
+| hbm_ptp_far_neg | 4.98 | 4.80 | 4.98 |
 
 The missing-primary bench is one pad's continuity path a rig: its pad core, the channel off with its pad_level cell, the force and sense switches on and lines of their own, and the SAR network in hold. Three rigs run side by side, intact, without the up primary and without the down primary; a pad core without a primary is the pad core less that transistor and its forward model, in the bench's own file. The other pads' switches on FORCE and SENSE are left out, so the bench reads the shift and not the absolute level.
 
@@ -33,4 +71,6 @@ Off S1 conducts past the rails. The first continuity run (tt) had only 61 uA (+1
 
 That change reopens a small leak in test mode with the pad open and forced above VDD: AOUT then lifts the parked wells above VDD, and an off channel's S1 well tie, gate at VDD, passes about 0.6 uA from its well to its pad. Test mode has no current row, so this was left.
 
-FAILURES
+Off AOUT force switch held on at ss. With FORCE at -0.84 V in continuity mode, the AOUT force switch carried 29 uA and only 52 uA reached the primaries (ss). AOUT floated, the switch's leakage dragged it to -0.73 V, its low selector then had no gate drive left to follow FORCE, and its nfet gate stayed at -0.24 V. mode_decode now holds AOUT at VSS in continuity mode (1 um nfet), low follows FORCE within 1 mV, and the leakage is gone (71 uA reach the primaries at ss).
+
+Figures on the drawn path. The VDDL-loss bench at tt stopped with a time step too small at pad 0's up forward model, 6 us after VDDL was lost, once the leaves had their drawn sizes. The same bench on the estimated leaves with this block's changes met its rows (2.93 us, all off, no enable at power-up with the continuity enables counted).
