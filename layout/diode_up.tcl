@@ -18,9 +18,11 @@ namespace eval ::diode_up_layout {
 
     # Metal2 over the finger ends, and the TopMetal bands: pad north, rail south.
     # TopVia2 needs 3.9 um for two rows and 5.9 um for three.
-    variable link_length 8.0
-    variable pad_band_height 3.9
-    variable rail_band_height 5.9
+    variable plate_gap 7.0
+    variable top_setback 2.0
+    variable pad_overhang 0.5
+    variable pad_from 3
+    variable rail_from 3
 
     # outline, x: substrate ring, well, tap columns between the stripes, the gate tie's slot
     variable ring_width 0.5
@@ -95,9 +97,50 @@ namespace eval ::diode_up_layout {
         }
     }
 
+    # A plate from level 'from' to TopMetal2 over one box, fed along its length and
+    # drained at one end, with every via array between its levels. Its edge that faces
+    # the other plate draws back on TopMetal1 and TopMetal2 by 'top_setback', since their
+    # sidewall coupling is the largest.
+    proc plate {segment x0 y0 x1 y1 from facing} {
+        variable top_setback
+        for {set level $from} {$level <= 7} {incr level} {
+            set box [list $x0 $y0 $x1 $y1]
+            if {$level >= 6} {
+                set side [expr {$facing eq "south" ? 1 : 3}]
+                set sign [expr {$facing eq "south" ? 1 : -1}]
+                lset box $side [expr {[lindex $box $side] + $sign * $top_setback}]
+            }
+            paint_box metal$level {*}$box
+            record_box strip $segment metal$level {*}$box yd
+            if {$level > $from} {
+                set via [via_name $level]
+                set inset [dict get {via1 0.06 via2 0.06 via3 0.06 via4 0.06 via5 0.35 via6 0.0} $via]
+                lassign $box c0 d0 c1 d1
+                set cut [list [expr {$c0 + $inset}] [expr {$d0 + $inset}] [expr {$c1 - $inset}] [expr {$d1 - $inset}]]
+                paint_box $via {*}$cut
+                record_box vias $segment $via {*}$cut
+            }
+        }
+        return [list $x0 [expr {$facing eq "south" ? $y0 + $top_setback : $y0}] \
+                     $x1 [expr {$facing eq "south" ? $y1 : $y1 - $top_setback}]]
+    }
+
+    # Finger metal from Metal1 up to just under a plate starting at level 'from'
+    proc landing {segment x0 y0 x1 y1 from} {
+        for {set level 2} {$level < $from} {incr level} {
+            paint_box metal$level $x0 $y0 $x1 $y1
+        }
+        for {set level 2} {$level <= $from} {incr level} {
+            set via [via_name $level]
+            set box [list [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]]
+            paint_box $via {*}$box
+            record_box vias $segment $via {*}$box
+        }
+    }
+
     proc draw {} {
-        foreach name {stripe_width tap_width stripes half_length gate_length link_length
-                      pad_band_height rail_band_height ring_width ring_west well_west tap_west slot_west slot_width
+        foreach name {stripe_width tap_width stripes half_length gate_length plate_gap top_setback
+                      pad_overhang pad_from rail_from ring_width ring_west well_west tap_west slot_west slot_width
                       tap_east well_east ring_east ring_south well_south tap_south stripe_south
                       gate_south gate_north stripe_north tap_north well_north ring_north} {
             variable $name
@@ -170,37 +213,32 @@ namespace eval ::diode_up_layout {
         paint_box metal1 [expr {$tie_x + 0.02}] $tie_bottom_pad [expr {$tie_x + 0.48}] [expr {$tie_y + 0.45}]
         paint_box metal1 [expr {$slot_west - 0.1}] $tie_bottom_pad [expr {$tie_x + 0.48}] [expr {$tie_bottom_pad + 0.42}]
 
-        # pad: Metal2 over the north end of each finger, out over the ring to the TopMetal2 band
-        set pad_band_south [expr {$tap_north + 0.25}]
-        set pad_band [list [expr {[stripe_x 0] - 0.5}] $pad_band_south \
-                          [expr {[stripe_x [expr {$stripes - 1}]] + $stripe_width + 0.5}] [expr {$pad_band_south + $pad_band_height}]]
+        # Plates: pad over the north half, rail over the south half, each from its lowest
+        # level up to TopMetal2 and landing by Via1 on its own fingers only
+        set pad_plate [list [expr {[stripe_x 0] - 0.5}] [expr {$gate_y + $plate_gap}] \
+                           [expr {[stripe_x [expr {$stripes - 1}]] + $stripe_width + 0.5}] [expr {$stripe_north + $pad_overhang}]]
+        set rail_plate [list [expr {$tap_west + 0.02}] [expr {$tap_south + 0.02}] \
+                            [expr {$tap_east - 0.02}] [expr {$gate_y - $plate_gap}]]
+        set pad_terminal [plate pad_up {*}$pad_plate $pad_from south]
+        set rail_terminal [plate up_rail {*}$rail_plate $rail_from north]
+        port_label PAD metal7 {*}$pad_terminal
+        port_label VDD metal7 {*}$rail_terminal
+
         for {set index 0} {$index < $stripes} {incr index} {
             set x0 [expr {[stripe_x $index] + 0.16}]
-            set x1 [expr {$x0 + $stripe_width - 0.32}]
-            set link_south [expr {$stripe_north - $link_length}]
-            stack pad_up $x0 $link_south $x1 [expr {$stripe_north - 0.02}] 1 2 -
-            paint_box metal2 $x0 $link_south $x1 $pad_band_south
-            record_box strip pad_up metal1 $x0 [expr {$stripe_south + 0.02}] $x1 $link_south yd
-            record_box strip pad_up metal2 $x0 $link_south $x1 $pad_band_south y
+            set x1 [expr {[stripe_x $index] + $stripe_width - 0.16}]
+            set y0 [lindex $pad_plate 1]
+            set y1 [expr {$stripe_north - 0.02}]
+            landing pad_up $x0 $y0 $x1 $y1 $pad_from
+            record_box strip pad_up metal1 $x0 [expr {$stripe_south + 0.02}] $x1 $y0 yd
         }
-        stack pad_up {*}$pad_band 2 7 y
-        port_label PAD metal7 {*}$pad_band
-
-        # rail: Metal2 over the south end of each tap column, out to the TopMetal band
-        set rail_band_north [expr {$tap_south - 0.25}]
-        set rail_band [list [expr {$tap_west + 0.02}] [expr {$rail_band_north - $rail_band_height}] \
-                           [expr {$tap_east - 0.02}] $rail_band_north]
         foreach x0 $columns {
             set x0 [expr {$x0 + 0.02}]
             set x1 [expr {$x0 + $tap_width - 0.04}]
-            set link_north [expr {$tap_south + $tap_width + $link_length}]
-            stack up_rail $x0 $tap_south $x1 $link_north 1 2 -
-            paint_box metal2 $x0 $rail_band_north $x1 $link_north
-            record_box strip up_rail metal1 $x0 $link_north $x1 [expr {$tap_north - 0.02}] yd
-            record_box strip up_rail metal2 $x0 $rail_band_north $x1 $link_north y
+            set y1 [lindex $rail_plate 3]
+            landing up_rail $x0 [expr {$tap_south + 0.02}] $x1 $y1 $rail_from
+            record_box strip up_rail metal1 $x0 $y1 $x1 [expr {$tap_north - 0.02}] yd
         }
-        stack up_rail {*}$rail_band 2 7 y
-        port_label VDD metal7 {*}$rail_band
     }
 }
 
