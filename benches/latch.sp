@@ -16,7 +16,8 @@ Xshiftt TEST TESTH TESTHB RSTB VDD VDDL 0 level_shifter
 * channel from a pad at mid-supply into a light output, and the pad's sense switch
 Bmid MID 0 V = V(VDD) / 2
 Rpad MID PAD 1k
-Xchan PAD AOUT EN ENB VDD 0 channel
+Xlevel PAD PADHIGH PADLOW VDD 0 pad_level
+Xchan PAD AOUT EN ENB PADHIGH PADLOW VDD 0 channel
 Raout AOUT 0 1meg
 Xsense PAD SENSE TESTH EN VDD 0 test_switch
 Rsense SENSE 0 10meg

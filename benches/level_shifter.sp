@@ -15,7 +15,8 @@ Xdetector VDDL RSTB VDD 0 vddl_detector
 Xdut SEL EN ENB RSTB VDDLS VDDL 0 level_shifter
 
 * load: one channel's drivers and one sense switch's logic
-Xchan PAD AOUT EN ENB VDD 0 channel
+Xlevel PAD PADHIGH PADLOW VDD 0 pad_level
+Xchan PAD AOUT EN ENB PADHIGH PADLOW VDD 0 channel
 Xsense PAD SENSE VDD EN VDD 0 test_switch
 Vpad PAD 0 {vdd/2}
 Raout AOUT 0 1meg

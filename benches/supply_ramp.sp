@@ -7,10 +7,10 @@ vsupply supply 0 pwl(0 0 100u 3.6)
 rsupply supply vdd 0.1
 
 * four pad cells abutted on the rails
-xpad0 pad0 int0 tap0 vdd vdd01 0 vss01 pad_core
-xpad1 pad1 int1 tap1 vdd01 vdd12 vss01 vss12 pad_core
-xpad2 pad2 int2 tap2 vdd12 vdd23 vss12 vss23 pad_core
-xpad3 pad3 int3 tap3 vdd23 vdd_end vss23 vss_end pad_core
+xpad0 pad0 int0 tap0 ftap0 vdd vdd01 0 vss01 pad_core
+xpad1 pad1 int1 tap1 ftap1 vdd01 vdd12 vss01 vss12 pad_core
+xpad2 pad2 int2 tap2 ftap2 vdd12 vdd23 vss12 vss23 pad_core
+xpad3 pad3 int3 tap3 ftap3 vdd23 vdd_end vss23 vss_end pad_core
 
 * inputs held at ground by their 1 kohm sources
 rsource0 pad0 0 1k

@@ -13,11 +13,11 @@ Vbase base 0 0.2
 Escale in base unit 0 {vdd-0.4}
 Efollow follow 0 in 0 1
 Vstep follow out 0.01
-Xsweep in out en enb vdd 0 channel
+Xsweep in out en enb vdd 0 vdd 0 channel
 
 * capacitance at 1 MHz, OUT left open
 Vac acin 0 dc {vmid} ac 1
-Xac acin acout en enb vdd 0 channel
+Xac acin acout en enb vdd 0 vdd 0 channel
 
 .option method=gear
 .control

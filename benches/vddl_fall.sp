@@ -26,7 +26,8 @@ Xshiftt TEST TESTH TESTHB RSTB VDD VDDL 0 level_shifter
 * loads: channel 0 from a pad at mid-supply, and pad 0's sense switch
 Bmid MID 0 V = V(VDD) / 2
 Rpad MID PAD 1k
-Xchan PAD AOUT EN0 ENB0 VDD 0 channel
+Xlevel PAD PADHIGH PADLOW VDD 0 pad_level
+Xchan PAD AOUT EN0 ENB0 PADHIGH PADLOW VDD 0 channel
 Raout AOUT 0 1meg
 Xsense PAD SENSE TESTH EN0 VDD 0 test_switch
 Rsense SENSE MID 10meg

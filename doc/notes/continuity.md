@@ -33,7 +33,7 @@ From `signoff sim` of test_sense (pad 0 selected, the others at mid-supply behin
 | missing_down_shift_mv | 65.6 | 50.3 | 79.9 | |
 | missing_primary_shift_mv | 65.6 | 50.3 | 79.9 | 50 mV |
 
-The tt and ff columns of test_sense were run before the pad core took its drawn path figures, the ss column and missing_primary after. One test_sense run at tt on the drawn figures stopped with a time step too small at pad 0's up forward model during the supply ramp of the mid-supply case.
+The tt column of test_sense was run before the pad core took its drawn path figures, the ss and ff columns and missing_primary after. The test_sense run at tt on the drawn figures stopped with a time step too small at pad 0's up forward model during the supply ramp of the mid-supply case.
 
 Where the forced current goes at ss, -100 uA, in uA (from device probes in a copy of the bench):
 
@@ -62,6 +62,17 @@ scripts/stress.py prints sense_switch_stress_v and force_switch_stress_v beside 
 | hbm_nd | 4.57 | 4.57 | 4.05 |
 | hbm_ptp_near_pos | 4.90 | 4.73 | 4.90 |
 | hbm_ptp_far_neg | 4.98 | 4.80 | 4.98 |
+
+With the drawn path figures (0.45 ohm from the pad to the up primary) the pad peak rises by about 0.7 V, and the switches pass the 5.0 V limit, at ss and 125 C:
+
+| Bench | stress_v | sense switches | force switches |
+|---|---|---|---|
+| hbm_ps | 5.08 | 4.56 | 5.08 |
+| hbm_nd | 4.05 | 4.56 | 4.05 |
+| hbm_ptp_near_pos | 5.45 | 5.11 | 5.45 |
+| hbm_ptp_far_neg | 5.48 | 5.13 | 5.48 |
+
+In PS the worst device is pad_level's low selector and the force tap switch's low selector, whose gate or source sits on FTAP; pin to pin it is the force tap switch's nfet across FTAP and FORCE. A larger force pair would clamp FTAP harder but costs the missing-primary margin at ss, so the fix belongs with the path resistance. This is not fixed yet.
 
 The missing-primary bench is one pad's continuity path a rig: its pad core, the channel off with its pad_level cell, the force and sense switches on and lines of their own, and the SAR network in hold. Three rigs run side by side, intact, without the up primary and without the down primary; a pad core without a primary is the pad core less that transistor and its forward model, in the bench's own file. The other pads' switches on FORCE and SENSE are left out, so the bench reads the shift and not the absolute level.
 
