@@ -5,9 +5,9 @@ vddl_fall: channel and test enables off after a 1 ms fall of VDDL, on the select
 
 Vvdd VDD 0 {vdd}
 
-* VDDL up at 2 us, then down to zero in 1 ms from 20 us
-Vcore CORESRC 0 PWL(0 0 2u 0 2.5u {vddl} 20u {vddl} 1.02m 0)
-Rcore CORESRC VDDL 1
+* VDDL up from 2 us to 4 us, then down to zero in 1 ms from 20 us, from a 10 ohm source
+Vcore CORESRC 0 PWL(0 0 2u 0 4u {vddl} 20u {vddl} 1.02m 0)
+Rcore CORESRC VDDL 10
 * core domain on VDDL: decoupling and the leakage of the unpowered logic
 Ccore VDDL 0 100p
 Rleak VDDL 0 100k
