@@ -118,3 +118,88 @@ Second review
        oxide and junction voltages instead.
      - own rows ``hbm_ps_primary_oxide``, ``hbm_ps_primary_junction`` and their ND twins, and
        ``stress_v`` in every discharge bench
+
+Review of the schematic macro, and of the layout plan
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The forward model took the drawn diffusion area, but the kit's fit was made on a 1.26 um
+       stripe with a tap ring 0.99 um away, and its resistance is a spreading resistance to that
+       ring.
+     - major
+     - Every junction of the primaries, the secondary and both taps is drawn in 1.26 um (or
+       narrower) stripes with a tap of the other type 0.99 um from each long edge. The forward
+       model's area is computed stripe by stripe from the drawn GDS as the smaller of the drawn
+       area and 0.63 um times each tap-facing edge: 271.7 um2 (p+) and 196.7 um2 (n+).
+     - ``scripts/layout_figures.py`` and its tests; own rows ``primary_up_drop`` and
+       ``primary_down_drop`` at the equivalent area (the diode bench prints the drawn area too);
+       ``forward_drop`` in the diode_up and diode_down configurations; the discharge rows on the
+       extracted core
+   * - L2
+     - The 0.2 ohm path budget counted metal only.
+     - major
+     - Each segment's resistance is computed from the drawn strips and the via counts read from
+       the GDS, level by level, and written into the include of pad_core. The primaries stand at
+       0.27 and 0.22 ohm (up) and 0.19 and 0.20 ohm (down) against 0.04 and 0.06 ohm of budget;
+       the discharge rows carry those figures.
+     - ``tests/test_layout_figures.py`` (hand-worked strip and via array, missing and garbled
+       layout); the discharge rows
+   * - L3
+     - With the pad open, 27 to 55 uA of 100 uA reached the primaries.
+     - blocker for the test mode
+     - A force tap at each pad and a CONT input (see V1).
+     - own rows ``continuity_diode_current`` (71 to 86 uA, not met) and
+       ``continuity_missing_primary``
+   * - L4
+     - ``channel_drc`` ran at ss alone, but read 60.3 ps at ff.
+     - minor
+     - S1 and S2 pfets 39.2 um instead of 40 um: 54, 33 and 58 ps at ss, tt and ff.
+     - own row ``channel_drc`` at every corner
+   * - L5
+     - The discharge plot's right panel had no legend and other colours.
+     - minor
+     - Both panels labelled, one colour a run.
+     - ``scripts/plot_discharge.py``
+   * - V1
+     - A force switch bare on the pad sees its full excursion, and forcing at AOUT cannot reach
+       the primaries alone.
+     - major
+     - Force tap (200 ohm rppd, 0.6 um2 pair) with a test switch behind it, CONT with its own
+       level shifter, a mode decode that turns the channel and the AOUT force switch off, and
+       pad_level cells that keep an off S1 off past the rails.
+     - ``test_sense``, ``missing_primary``; ``sense_switch_stress_v`` and
+       ``force_switch_stress_v`` in every discharge bench
+   * - V2
+     - Crediting 0.63 um a facing edge whatever the stripe's width overstates narrow stripes.
+     - major
+     - The credit is the smaller of the drawn area and the edge figure, stripe by stripe.
+     - ``tests/test_layout_figures.py`` (wide, narrow and far-tap stripes)
+   * - V3
+     - The extracted macro holds many more instances, so the discharge runs may fill CI.
+     - major
+     - The first extracted hbm_nd run at ss took 68 CPU seconds for its two temperatures against
+       about 15 on the schematic, so every row runs on the extracted core.
+     - run times in the README
+   * - V4
+     - The assembly had no DRC, LVS or extraction of its own.
+     - major
+     - signoff/pad_cell.toml: DRC of one cell and of four abutted, LVS against the leaves as
+       wired, and the cell's capacitance on PAD; its extracted wiring on PAD replaces the estimate
+       in pad_core.
+     - SIGNOFF PASS of that configuration; the planted fault ``pad_strap_on_vss``
+   * - V5
+     - One via column from TopMetal2 to diffusion is 56 ohm, and tight pad and rail fingers add
+       capacitance.
+     - minor
+     - Via arrays are counted level by level; diode_up's plates stop 7 um short of the gate line,
+       trading 60 mohm for 24 fF (doc/notes/layout_junctions.md).
+     - ``pad_capacitance`` on the extracted core; own row ``primary_up_capacitance`` (not met)

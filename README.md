@@ -7,13 +7,14 @@ AOUT, which drives the SAR's sampling network. A test switch pair ties the selec
 and sense lines for continuity and resistance tests. Every transistor is an sg13_hv device.
 
 ```
-            pad cell, one a pad                                       channel, one a pad
+            pad cell (drawn), one a pad                                       channel, one a pad
  PADn ──┬───────────────┬──────── rppd 300 ──┬─── S1 ──┬── S2 ──┬── AOUT ── SAR sampling network
         │ gated p+       │ gated n+            │ small    │ shunt   │          (4 pF, in track or hold)
-        │ to VDD         │ to VSS              │ pair     │ to VSS  ├── force switch ── FORCE
-        └── rppd 100 ── small pair ── sense switch ── SENSE          │
+        │ to VDD         │ to VSS              │ pair     │ to VSS  ├── AOUT force switch ── FORCE
+        ├── rppd 100 ── small pair ── sense switch ── SENSE          │
+        └── rppd 200 ── tiny pair ── force tap switch ── FORCE       │
  VDD ── rhigh/cap_cmim timer ── 3 inverters ── 2000 um hv nfet ── VSS   (one clamp a pad cell)
- SELn, TEST (VDDL) ── level shifters ── switch drivers;  VDDL detector resets every shifter
+ SELn, TEST, CONT (VDDL) ── level shifters ── mode decode ── switch drivers;  VDDL detector resets every shifter
 ```
 
 The primaries are gated junctions: hv transistors whose source and drain are both the pad, with the gate
@@ -31,7 +32,8 @@ forward junction into a rail and the four clamps, which share it through the rai
 | FORCE | analog | -0.8 V to VDD+0.8 V | test force line, shared |
 | SENSE | analog | -0.8 V to VDD+0.8 V | test sense line, shared, high impedance |
 | SEL0 to SEL3 | input, VDDL level | | channel enables, one-hot, active high |
-| TEST | input, VDDL level | | ties the selected pad to FORCE and SENSE |
+| TEST | input, VDDL level | | ties the selected pad to FORCE and SENSE: FORCE at AOUT through the on channel |
+| CONT | input, VDDL level | | with TEST, FORCE at the selected pad's own force tap, its channel off (diode continuity) |
 | VDD | supply | 3.0 to 3.6 V | analog and protection supply |
 | VDDL | supply | 1.08 to 1.32 V | core supply of the select inputs |
 | VSS | ground | 0 V | ground and substrate |
@@ -41,7 +43,34 @@ while VDDL is below about 0.6 V, so every channel and test switch is off at powe
 The selects must be one-hot with a break-before-make gap of at least the shifter delay (under 5 ns at every
 corner, see below). In test mode the selected channel stays on, the force switch ties AOUT to FORCE and the
 selected pad's sense switch ties its sense tap to SENSE, so a current forced on FORCE crosses the channel
-and the pad's series resistor, and SENSE reads the pad node itself.
+and the pad's series resistor, and SENSE reads the pad node itself. With CONT also high the selected
+channel and the AOUT force switch are off, and FORCE reaches the pad through its own force tap, so with the
+pad open the forced current crosses the pad's own primaries (diode continuity). CONT without TEST does
+nothing.
+
+| Part | TEST | TEST and CONT |
+|---|---|---|
+| selected channel | on | off |
+| AOUT force switch | on | off |
+| selected pad's force tap switch | off | on |
+| selected pad's sense switch | on | on |
+
+## Layout
+
+The protection core of one pad is drawn in Magic by the scripts in layout/ from the kit's device
+generators, boxes and via arrays: diode_up, diode_down, the secondary, the sense tap, the force tap and
+the rail clamp, each a leaf, and pad_cell, which places them and straps them together (80 um wide,
+abutting west to east). `make layout` writes build/layout/*.gds, adds the resistor markers that Magic
+leaves out (scripts/gds_markers.py), and computes from the drawn shapes each discharge-path segment's
+resistance and each junction's kit-equivalent area (scripts/layout_figures.py), which pad_core includes.
+`make extracted` takes Magic's extraction of the junction leaves and gives each finger its drawn junction
+area (scripts/junction_areas.py), since Magic puts a shorted source and drain's whole diffusion on one
+finger, and writes the assembly's own wiring capacitance on PAD (scripts/pad_wiring.py). The channels,
+level shifters, detector, decode and test switches stay schematic.
+
+![Pad cell](doc/plots/pad_cell.png)
+
+The picture is drawn by scripts/layout_png.py from the pad_cell GDS that `make layout` built.
 
 ## Results
 
