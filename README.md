@@ -74,14 +74,35 @@ The picture is drawn by scripts/layout_png.py from the pad_cell GDS that `make l
 
 ## Results
 
-Every figure below comes from the schematic: the transistor netlists of the cells, with estimated wire
-loads and an estimated metal resistance on the discharge path, simulated in ngspice on the kit's models.
-Nothing is drawn or extracted yet, and the real-number model does not exist yet. The table is the
-spec/table.md that `signoff run signoff/budpadguard.toml` wrote on 2026-12-23 through .ci/run, on a clean
-clone of commit 7799a3d with an empty HOME, at the corners tt (3.3 V, 27 C), ss (3.0 V, -40 C) and ff
-(3.6 V, 125 C); the discharge rows also run each corner at -40 C and 125 C. That run ended SIGNOFF OPEN: every failing item stands in
-signoff/pending, the model and the select logic, which are not built, the primary transistor's finger
-equivalence with its PSP card alone, and the current that reaches an open pad in the continuity test.
+The discharge, capacitance and every other row that a drawn leaf takes part in now run on the extracted
+protection core: the leaves from their layout (capacitance only, the gated junctions with their drawn
+junction areas), pad_core with the path resistances and forward-model areas computed from the drawn
+GDS and the assembly's extracted wiring on PAD; the channels, shifters, detector, decode and test
+switches stay schematic. The main figures below come from a `signoff run signoff/budpadguard.toml` of
+this tree (commit e3ac342 with its benches' port changes) on 2026-12-23, at tt, ss and ff; the
+configuration ended SIGNOFF OPEN with the failing items on signoff/pending.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| PS peak pad voltage, 2 ns to 1 us | at most 7 V | 5.51 V | ss, 125 C |
+| ND peak pad voltage, 2 ns to 1 us | at most 7 V | 5.39 V | ss, 125 C |
+| Pad capacitance, 1 MHz, VDD/2 | at most 1.2 pF | 1.07 pF | ss |
+| Track-mode THD | at most -70 dBc | -74.1 dBc | ss |
+| Test-mode sense error | at most 1 mV | 0.74 mV | ff |
+| Each channel in turn onto AOUT | at most 0.4 mV | 0.18 mV | ss |
+| Static current, 125 C fast | at most 10 uA | 0.38 uA | ff |
+| Clamp on-time | at least 600 ns | 1834 ns | ff |
+| Ramp clamp current | at most 5 mA | 0.25 mA | ff |
+| Device stress, PS and ND | at most 5.0 V | 4.96 V | ss, 125 C |
+| Device stress, pin to pin | at most 5.0 V | 5.21 V, not met | ss, 125 C |
+| Current reaching an open pad's primaries | at least 90 uA | 72.6 uA, not met | ss |
+| A missing primary's shift of the sensed voltage | at least 50 mV | 52.1 mV | ss |
+| diode_up with its own wiring, VDD/2 | at most 0.20 pF | 0.2195 pF, not met | ss |
+
+Each drawn leaf and the pad cell (one cell and four abutted) end SIGNOFF PASS in their own
+configurations: zero DRC errors, LVS matched and one row on the block alone.
+
+The table below is the first landing's, all schematic, kept for comparison.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -200,14 +221,18 @@ model exists.
 | Python 3 with NumPy and pytest | the THD and stress measurements and their tests; .ci/run installs pytest |
 | matplotlib | scripts/plot_discharge.py only, which draws the plots in doc/plots; CI does not use it |
 | GNU make | the targets above |
+| Magic 8.3 | draws the protection core from layout/ with the kit's device generators (`make layout`) |
+| KLayout's Python module | resistor markers, path figures and the layout picture from the GDS; .ci/run installs it if missing |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file; pad_core and budpadguard are the levels above the leaf cells |
+| cells/ | one subcircuit a file; pad_core and budpadguard are the levels above the leaf cells, pad_cell and pad_cell4 the drawn assembly's netlists |
+| layout/ | Magic scripts of the drawn leaves and the pad-cell assembly |
+| sweeps/ | the configuration of the corner crossings that `make crossings` runs outside CI |
 | benches/ | ngspice decks, one a figure group, and the bench loads (SAR network, discharge tester) |
-| scripts/ | measurements written here: THD from an FFT, device stress from a raw file |
+| scripts/ | measurements written here (THD from an FFT, device stress from a raw file) and the layout's generators (markers, path figures, junction areas, pad wiring, picture) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, and the planted faults |
 | doc/ | the design review table and notes on each design failure |

@@ -80,3 +80,16 @@ The limit is 3.0 V. The bench forces 0.33 A into VDD with the timer held at VSS,
 - Gate pads that the generator puts Via1 on but that no bar joined were below the Metal2 minimum area (37 M2.d errors, first full run). Every device now has a bar over both pad rows.
 - The timer island's Via4 array filled its Metal4 box (V4.c1), and the 240 um pfet's gate drop was 0.16 um from its own Metal2 stripes (M2.b). The island's Metal4 is 0.1 um larger and the drop is no taller than the gate bar.
 - The bench never used the corner's supply, which signoff refuses without a reason. The row now says that the clamp is driven by a current source.
+
+## VSS column through the VDD band
+
+diode_down and the small cells reach the VSS band on TopMetal1, so the VDD band is TopMetal2 alone over
+x 39.36 to 54.96 and keeps its TopMetal1 on either side. Between them a TopMetal1 column (x 41.0 to 53.3)
+runs from the VSS band up to the leaf's north edge, where the assembly's strap to diode_down lands. The
+two drain bars under the column (x 39.8 to 42.55 and 46.1 to 48.85) have no TopVia1 and reach VDD through
+their row collectors. The first cut put the column's east edge 1.64 um from the drivers' TopVia1, which
+left TopMetal1 0.06 um around it (TV1.d, 0.42 um); the column now stops at 53.3 um. With the TopVia2
+array gone over the column the rail is 37 mohm a cell (TopMetal2, 24 um wide). `scripts/layout_figures.py`
+takes the bars at a third of their length, as fed along it, which reads 67 and 55 mohm for the drain and
+source against the 31 mohm of the dissipation-weighted estimate above, so the discharge rows carry the
+higher figure.
