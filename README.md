@@ -185,20 +185,22 @@ edba518, whose cells are the same (hbm_ps and hbm_nd, ss at 125 C and ff at -40 
 
 ### Run time
 
-CPU time of one run of each long bench at ss, single-threaded ngspice, measured with /usr/bin/time around
-`signoff sim` on this machine:
+On the schematic (the first landing), CPU time of one run at ss, single-threaded ngspice: vddl_loss 368 s,
+test_sense 175 to 250 s, thd 100 to 145 s, mux 83 s, each discharge bench 7 to 8 s a temperature, and the
+whole `.ci/run` 14.0 minutes on 8 cores.
 
-| Bench | CPU time at ss |
+On the extracted core, measured here with /usr/bin/time and ps while other runs shared the machine:
+
+| Bench | Time |
 |---|---|
-| vddl_loss | 368 s |
-| test_sense | 175 to 250 s |
-| thd | 100 to 145 s |
-| mux | 83 s |
-| each discharge bench (hbm_*), one temperature | 7 to 8 s |
-| static_current | 9 s |
+| hbm_nd at ss, both temperatures | 68 CPU s (about 15 on the schematic) |
+| test_sense | 330 CPU s at tt, 525 at ss |
+| vddl_loss | 26 minutes wall at tt, about 15 CPU minutes a corner |
+| thd at ss | over 10 minutes wall under load, so its time-out is 30 minutes |
+| the whole macro configuration | 44 minutes wall with seven workers, the planted fault included |
 
-The whole `.ci/run` of that commit took 14.0 minutes on 8 cores (59 CPU minutes), the planted fault
-included.
+The extracted core so pushes CI past its 30-minute aim, and vddl_loss, which the extracted clamps and
+junction leaves slow down most, is the first candidate for a schematic configuration of its own.
 
 ## Running it
 

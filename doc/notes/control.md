@@ -66,3 +66,11 @@ Detector threshold. The first sizing (2 um sense nfet, 0.3 um by 4 um hold pfet)
 Force current does not reach an open pad. With pad 0 open and 100 uA forced into FORCE, only 22 nA (tt) reaches pad 0's primary up diode and 0.75 uA its down diode. AOUT is held about 0.5 V past a rail by the off channels and the SAR network: their pfet wells are parked at VDD and their nfets are not held off below VSS, so the forced current leaves there. This is outside the test switch, which keeps its well and gates on the line, and it is not fixed yet.
 
 Sense tap error at ff. With pad 0 open and -100 uA forced at ff and 125 C, the error is 1.81 mV against 1 mV. The sense tap's own down junction carries about 1.1 uA there, and its 1.5 kohm resistor turns that into 1.7 mV between TAP0 and PAD0. The three unselected sense switches leak about 7 nA each, which adds only 40 uV. Not fixed yet.
+
+## Test switch swept past the rails
+
+The bench test_switch_off brings one line of an off test switch slowly to 0.8 V below VSS and then 0.8 V
+above VDD through 1 kohm while the other line sits at a rail. It conducts once the line is 0.45 V (tt) to
+0.7 V (ss) below VSS: 70 uA at tt, 220 uA at ss and 5 uA at ff against the project's 0.1 uA row. Above
+VDD it passes under 3 uA. test_sense, where the other side of every off switch sits near mid-supply,
+does not show it. The cause is not analysed yet; the row stands on the pending list.
