@@ -1,15 +1,16 @@
 # Protection design notes
 
-Figures in this note come from `signoff sim` runs of the named benches on the schematic (no layout exists yet), at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
+Figures in this note come from `signoff sim` runs of the named benches on the schematic, at the corner given (the size table's last column from the drawn leaves' own configurations), on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
 
 Each pad cell holds two gated junctions (p+ to VDD and n+ to VSS), a 300 ohm rppd to the channel with a small pair behind it, a 100 ohm sense tap with its own pair, and an RC-triggered rail clamp. The junctions are hv transistors with source and drain both on the pad and the gate tied to its own rail through about 2 kohm of rppd, so no device has a drain-source path between pad and rail. A kit ESD diode model with its charge terms zeroed sits across every junction in the pad core, because the hv PSP cards cannot carry forward current at discharge levels (see below).
 
 | Part | Size | Figure (tt, 27 C) |
 |---|---|---|
-| diode_up | 24 um in 4 fingers, 270 um2 of p+ | 2.43 V at 1.33 A, 0.159 pF at VDD/2 |
-| diode_down | 24 um in 4 fingers, 195 um2 of n+ | 2.43 V at 1.33 A, 0.135 pF at VDD/2 |
+| diode_up | seven 1.26 um stripes, each split by a 0.5 um gate, 271.7 um2 of p+ | 2.42 V at 1.33 A, 0.205 pF at VDD/2 with its own wiring, extracted |
+| diode_down | seven 1.26 um stripes, each split by a 0.6 um gate, 196.7 um2 of n+ | 2.42 V at 1.33 A, 0.185 pF at VDD/2 with its own wiring, extracted |
 | secondary | rppd 6 um by 6.7 um, pair 20 um2 and 16 um2 | 0.031 pF with INT open |
-| sense_tap | rppd 12 um by 4.35 um (100 ohm), pair 3 um2 and 2.5 um2 | |
+| sense_tap | rppd 12 um by 4.35 um (100 ohm), pair 3 um2 and 2.5 um2 | 14.4 fF from the pad, extracted |
+| force_tap | rppd 12 um by 8.9 um (200 ohm), pair 0.6 um2 each | 17.0 fF from the pad, extracted |
 | rail_clamp | 2000 um at L 0.6 um, timer 1.64 Mohm and 2.65 pF | 1.99 V at 0.33 A, on for 3.20 us |
 
 The diode drops are from the diode testbench with the PSP transistor and the forward model together. Capacitances are small-signal at 1 MHz, and the pad core adds an estimated 30 fF of pad wiring.
