@@ -196,7 +196,7 @@ On the extracted core, measured here with /usr/bin/time and ps while other runs 
 | hbm_nd at ss, both temperatures | 68 CPU s (about 15 on the schematic) |
 | test_sense | 330 CPU s at tt, 525 at ss |
 | vddl_loss | 26 minutes wall at tt, about 15 CPU minutes a corner |
-| thd at ss | over 10 minutes wall under load, so its time-out is 30 minutes |
+| thd at ss | over 16 CPU minutes, so its time-out is 60 minutes |
 | the whole macro configuration | 44 minutes wall with seven workers, the planted fault included |
 
 The extracted core so pushes CI past its 30-minute aim, and vddl_loss, which the extracted clamps and
