@@ -78,13 +78,21 @@ clean:
 # configuration without the extracted key, since it refuses a missing netlist.
 JUNCTION_CELLS := diode_up diode_down secondary sense_tap force_tap
 
-extracted: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) $(LAYOUT)/pad_wiring.spice $(LAYOUT)/pad_cell.extracted.spice
+extracted: $(JUNCTION_CELLS:%=$(LAYOUT)/%.extracted.spice) $(LAYOUT)/rail_clamp.extracted.spice \
+  $(LAYOUT)/pad_wiring.spice $(LAYOUT)/pad_cell.extracted.spice
 
 $(LAYOUT)/%.extracted.spice: $(LAYOUT)/pad_core_drawn.spice cells/%.spice signoff/%.toml scripts/junction_areas.py
 	grep -v '^extracted = ' signoff/$*.toml > $(LAYOUT)/extract_$*.toml
 	$(SIGNOFF) extract $(LAYOUT)/extract_$*.toml $* --out $(LAYOUT)/extract_$* --to $(LAYOUT)/magic \
 	  > $(LAYOUT)/extract_$*.log 2>&1 || { cat $(LAYOUT)/extract_$*.log; exit 1; }
 	$(PYTHON) scripts/junction_areas.py $(LAYOUT)/magic/$*.spice --schematic cells/$*.spice $* --out $@
+
+# The rail clamp: Magic's extraction with its parallel fingers merged into kit devices
+# with m, so that the four clamps are 40 devices in the macro's powered benches, not 970.
+$(LAYOUT)/rail_clamp.extracted.spice: $(LAYOUT)/pad_core_drawn.spice cells/rail_clamp.spice signoff/rail_clamp.toml scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/rail_clamp.toml rail_clamp --out $(LAYOUT)/extract_rail_clamp --to $(LAYOUT)/magic \
+	  > $(LAYOUT)/extract_rail_clamp.log 2>&1 || { cat $(LAYOUT)/extract_rail_clamp.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py $(LAYOUT)/magic/rail_clamp.spice --out $@
 
 # the assembly: its own wiring on PAD for pad_core in place of an estimate, and its
 # extraction with the drawn junction areas for its own configuration

@@ -48,6 +48,12 @@ meas tran test_off when v(TESTH)=$&half fall=1
 let slow_fall_us = (max(channel_off, test_off) - loss) * 1e6
 let off_time = max(slow_fall_us, 0)
 echo "slow_fall_off_time_us = $&off_time"
+* the same counted from the detector's own trip (RSTB falling), the time the detector states
+meas tran trip when v(RSTB)=$&half fall=1
+let after_trip = max((max(channel_off, test_off) - trip) * 1e6, 0)
+echo "slow_fall_off_after_trip_us = $&after_trip"
+meas tran trip_vddl find v(VDDL) when v(RSTB)=$&half fall=1
+echo "slow_fall_trip_v = $&trip_vddl"
 
 let last = length(time) - 1
 let was_on = (channel_on gt 0.9 * 2 * half) and (test_on gt 0.9 * 2 * half)

@@ -70,7 +70,41 @@ Sense tap error at ff. With pad 0 open and -100 uA forced at ff and 125 C, the e
 ## Test switch swept past the rails
 
 The bench test_switch_off brings one line of an off test switch slowly to 0.8 V below VSS and then 0.8 V
-above VDD through 1 kohm while the other line sits at a rail. It conducts once the line is 0.45 V (tt) to
-0.7 V (ss) below VSS: 70 uA at tt, 220 uA at ss and 5 uA at ff against the project's 0.1 uA row. Above
-VDD it passes under 3 uA. test_sense, where the other side of every off switch sits near mid-supply,
-does not show it. The cause is not analysed yet; the row stands on the pending list.
+above VDD through 1 kohm while the other line sits at a rail (project row test_switch_off_leakage, 0.1 uA).
+
+First run (schematic, signoff sim at each corner): 70 uA at tt, 220 uA at ss, 5 uA at ff, all below VSS.
+Node voltages of the ss run read with a copy of the bench: at power-up the off nfet's gate node (low)
+sat at +0.59 V, not at VSS. Its hold capacitor went to VDD, so VDD's rise lifted it, and the diode keeper
+only brings it back to a threshold above VSS, slowly. With the line 0.4 V below VSS the off nfet then had
+about 1 V of gate drive. Once the line had been below VSS once, low followed it and stayed negative, and
+the second excursion of the sweep passed nothing. The high node had the mirror fault: its capacitor to
+VSS held it near 0 V while VDD rose, so it sat a threshold inside VDD.
+
+Attempt 1, not kept: each hold capacitor moved to the rail its node guards (low to VSS, high to VDD),
+40 um by 5 um, so that a line rising with VDD couples the node less than 0.1 V. Cap sizes of 10, 20 and
+40 um and selector widths of 0.5, 2 and 4 um were tried on a copy of the ss run; wider selectors put more
+of the line's rise on the node. test_switch_off then read 1.22 uA at tt, 1.90 uA at ss and 0.96 uA at ff
+(schematic, signoff sim). But with that cell the operating point of vddl_fall (the select path with one
+test switch) failed at ss at every cap size tried (10, 20 and 40 um), and the run at tt stopped with
+"timestep too small" at the detector's trip; a 200 ns step limit mended tt and not ss. The cell was put
+back as it was, and the row stays at its first figures.
+
+What is left is the selector's own dead zone. The selector that makes low (the lower of VSS and each line)
+turns on only once a line is a threshold below VSS, and at that moment the off nfet, whose gate is still
+at VSS, has the same gate drive and a 16 times wider channel; it passes current until low has followed the
+line. The same holds above VDD. A stiffer keeper makes this worse (the selector must then overcome it
+with the same gate drive), and a selector wider than the pass device loads the lines. The row stays on
+the pending list with this figure.
+
+## Detector trip on a 1 ms fall of VDDL
+
+vddl_fall (the select path alone, VDDL falling to 0 in 1 ms) reads the switches off within 1 ns of the
+detector's trip at every corner where it ran (tt 0.7 ns, ff 0.8 ns; signoff sim), but at ff and 125 C the
+trip is at 0.46 V, about 100 us after VDDL passes 0.6 V (102.6 us against the project's 10 us row counted
+from 0.6 V). The falling trip is where the sense nfet, its gate on VDDL, overcomes a 20 to 60 nA pfet
+load; the 0.1 uA budget with VDDL present keeps that load weak, so the trip follows the nfet's threshold:
+0.42 V at ff, 0.56 V at tt, 0.64 V at ss (vddl_detector bench). Attempt 2 lengthened the sense nfet to 2, 4
+and 8 um on copies of the detector runs: the trip at ff rose to 0.43, 0.48 and 0.55 V, but the release
+rose faster (0.84, 1.04 and 1.30 V at ff, and at ss none below VDDL at 4 and 8 um) against the 1.0 V row,
+so the cell was kept. The row counted from 0.6 V stays on the pending list; vddl_slow_fall_off_after_trip
+states the time counted from the trip.
