@@ -58,6 +58,47 @@ proc write_records {path} {
     close $out
 }
 
+# record with the box rounded to the nanometre
+proc record_box {kind name what x0 y0 x1 y1 {direction -}} {
+    set box {}
+    foreach value [list $x0 $y0 $x1 $y1] {
+        lappend box [format %.3f $value]
+    }
+    record $kind $name $what {*}$box $direction
+}
+
+# diffusion with a contact array 0.07 um inside and Metal1 over it; returns the array box
+proc paint_contacted {diffusion contact x0 y0 x1 y1} {
+    paint_box $diffusion $x0 $y0 $x1 $y1
+    set box [list [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]]
+    paint_box $contact {*}$box
+    lassign $box c0 d0 c1 d1
+    paint_box metal1 [expr {$c0 - 0.05}] [expr {$d0 - 0.05}] [expr {$c1 + 0.05}] [expr {$d1 + 0.05}]
+    return $box
+}
+
+# Metal levels from..to over one box with a via array between each pair. Given a
+# segment, the vias are recorded, and the strips too where a direction is given.
+# TopVia1 is inset 0.35 um, since TopMetal1 must enclose it by 0.42 um and Magic's
+# array keeps only 0.1 um from the box edge.
+proc via_stack {x0 y0 x1 y1 from to {segment ""} {direction -}} {
+    for {set level $from} {$level <= $to} {incr level} {
+        paint_box metal$level $x0 $y0 $x1 $y1
+        if {$segment ne "" && $direction ne "-"} {
+            record_box strip $segment metal$level $x0 $y0 $x1 $y1 $direction
+        }
+    }
+    for {set level [expr {$from + 1}]} {$level <= $to} {incr level} {
+        set via [via_name $level]
+        set inset [dict get {via1 0.06 via2 0.06 via3 0.06 via4 0.06 via5 0.35 via6 0.0} $via]
+        set box [list [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]]
+        paint_box $via {*}$box
+        if {$segment ne ""} {
+            record_box vias $segment $via {*}$box
+        }
+    }
+}
+
 # A port label on metal, in the cell being drawn; the assembly finds its terminals here
 array set port_boxes {}
 proc port_label {name layer x0 y0 x1 y1} {
@@ -78,8 +119,9 @@ proc write_ports {path} {
     close $out
 }
 
-# Device from the kit's generator, placed with its lower left at (x, y); returns the use name
-proc place_device {device instance x y params} {
+# Device from the kit's generator, turned clockwise by turn degrees, with its lower left
+# at (x, y); returns its box as placed
+proc place_device {device instance x y params {turn 0}} {
     set defaults [sg13g2::${device}_defaults]
     set cellname [magic::gencell_makecell sg13g2::$device {*}[dict merge $defaults $params]]
     # the resistor generators leave Magic in internal units
@@ -88,10 +130,14 @@ proc place_device {device instance x y params} {
     getcell $cellname
     identify $instance
     select cell $instance
+    if {$turn != 0} {
+        clockwise $turn
+    }
     set placed [box values]
     move [expr {$x - [lindex $placed 0]}]um [expr {$y - [lindex $placed 1]}]um
+    set placed [box values]
     select clear
-    return $instance
+    return $placed
 }
 
 proc write_cell {name} {

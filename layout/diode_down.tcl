@@ -44,44 +44,6 @@ namespace eval ::diode_down_layout {
         return [expr {[column_x $index] + $tap_width + $tap_gap}]
     }
 
-    # record with the box rounded to the nanometre
-    proc record_box {kind name what x0 y0 x1 y1 {direction -}} {
-        set box {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            lappend box [format %.3f $value]
-        }
-        record $kind $name $what {*}$box $direction
-    }
-
-    # diffusion with a contact array 0.07 um inside and Metal1 over it; returns the array box
-    proc paint_contacted {diffusion contact x0 y0 x1 y1} {
-        paint_box $diffusion $x0 $y0 $x1 $y1
-        set box [list [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]]
-        paint_box $contact {*}$box
-        lassign $box c0 d0 c1 d1
-        paint_box metal1 [expr {$c0 - 0.05}] [expr {$d0 - 0.05}] [expr {$c1 + 0.05}] [expr {$d1 + 0.05}]
-        return $box
-    }
-
-    # Metal levels from..to over a box with a via array between each pair, all recorded.
-    # TopVia1 is inset 0.35 um, since TopMetal1 must enclose it by 0.42 um and Magic's
-    # array keeps only 0.1 um from the box edge.
-    proc stack {segment x0 y0 x1 y1 from to direction} {
-        for {set level $from} {$level <= $to} {incr level} {
-            paint_box metal$level $x0 $y0 $x1 $y1
-            if {$direction ne "-"} {
-                record_box strip $segment metal$level $x0 $y0 $x1 $y1 $direction
-            }
-        }
-        for {set level [expr {$from + 1}]} {$level <= $to} {incr level} {
-            set via [via_name $level]
-            set inset [dict get {via1 0.06 via2 0.06 via3 0.06 via4 0.06 via5 0.35 via6 0.0} $via]
-            set box [list [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]]
-            paint_box $via {*}$box
-            record_box vias $segment $via {*}$box
-        }
-    }
-
     proc draw {} {
         foreach name {stripe_width tap_width stripes plate_gap tap_west slot_west slot_width
                       tap_east tap_south stripe_south gate_south gate_north stripe_north tap_north} {
@@ -153,8 +115,8 @@ namespace eval ::diode_down_layout {
         set plate_east [expr {$tap_east - 0.02}]
         set pad_plate [list $plate_west [expr {$gate_y + $plate_gap}] $plate_east [expr {$tap_north - 0.02}]]
         set rail_plate [list $plate_west [expr {$tap_south + 0.02}] $plate_east [expr {$gate_y - $plate_gap}]]
-        stack pad_down {*}$pad_plate 2 7 y
-        stack down_rail {*}$rail_plate 2 7 y
+        via_stack {*}$pad_plate 2 7 pad_down y
+        via_stack {*}$rail_plate 2 7 down_rail y
         port_label PAD metal7 {*}$pad_plate
         port_label VSS metal7 {*}$rail_plate
         for {set index 0} {$index < $stripes} {incr index} {

@@ -12,26 +12,6 @@ namespace eval ::secondary_layout {
     variable tap_width 0.8
     variable slot_width 2.5
 
-    # record with the box rounded to the nanometre
-    proc record_box {kind name what x0 y0 x1 y1 {direction -}} {
-        set box {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            lappend box [format %.3f $value]
-        }
-        record $kind $name $what {*}$box $direction
-    }
-
-    # diffusion with a contact array 0.07 um inside and Metal1 over it
-    proc paint_contacted {diffusion contact x0 y0 x1 y1} {
-        paint_box $diffusion $x0 $y0 $x1 $y1
-        set c0 [expr {$x0 + 0.07}]
-        set d0 [expr {$y0 + 0.07}]
-        set c1 [expr {$x1 - 0.07}]
-        set d1 [expr {$y1 - 0.07}]
-        paint_box $contact $c0 $d0 $c1 $d1
-        paint_box metal1 [expr {$c0 - 0.05}] [expr {$d0 - 0.05}] [expr {$c1 + 0.05}] [expr {$d1 + 0.05}]
-    }
-
     # One gated stripe inside a tap ring, its gate tied to the ring through a 2 kohm rppd
     # in a slot east of the stripe, with the ring's lower left at (x, y). Returns the
     # stripe's west edge and north end, and the ring's north row and east edge.

@@ -11,40 +11,6 @@ namespace eval ::tap_layout {
     variable inner_height 5.62
     variable well_margin 0.62
 
-    # record with the box rounded to the nanometre
-    proc record_box {kind name what x0 y0 x1 y1 {direction -}} {
-        set box {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            lappend box [format %.3f $value]
-        }
-        record $kind $name $what {*}$box $direction
-    }
-
-    # diffusion with a contact array 0.07 um inside and Metal1 over it
-    proc paint_contacted {diffusion contact x0 y0 x1 y1} {
-        paint_box $diffusion $x0 $y0 $x1 $y1
-        set c0 [expr {$x0 + 0.07}]
-        set d0 [expr {$y0 + 0.07}]
-        set c1 [expr {$x1 - 0.07}]
-        set d1 [expr {$y1 - 0.07}]
-        paint_box $contact $c0 $d0 $c1 $d1
-        paint_box metal1 [expr {$c0 - 0.05}] [expr {$d0 - 0.05}] [expr {$c1 + 0.05}] [expr {$d1 + 0.05}]
-    }
-
-    # Metal levels from..to over one box with every via array between. TopVia1 is inset
-    # 0.35 um, since TopMetal1 must enclose it by 0.42 um and Magic's array keeps only
-    # 0.1 um from the box edge.
-    proc stack {x0 y0 x1 y1 from to} {
-        for {set level $from} {$level <= $to} {incr level} {
-            paint_box metal$level $x0 $y0 $x1 $y1
-        }
-        for {set level [expr {$from + 1}]} {$level <= $to} {incr level} {
-            set via [via_name $level]
-            set inset [dict get {via1 0.06 via2 0.06 via3 0.06 via4 0.06 via5 0.35 via6 0.0} $via]
-            paint_box $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-        }
-    }
-
     proc block_width {} {
         variable stripe_width
         variable tap_gap
@@ -141,23 +107,6 @@ namespace eval ::tap_layout {
         return [list $metal_x0 $metal_x1 [expr {$gate_y1 + 0.2}]]
     }
 
-    # Device from the kit's generator, turned a quarter clockwise, lower left at (x, y)
-    proc place_turned {device instance x y params} {
-        set defaults [sg13g2::${device}_defaults]
-        set cellname [magic::gencell_makecell sg13g2::$device {*}[dict merge $defaults $params]]
-        units microns
-        box_um $x $y $x $y
-        getcell $cellname
-        identify $instance
-        select cell $instance
-        clockwise 90
-        set placed [box values]
-        move [expr {$x - [lindex $placed 0]}]um [expr {$y - [lindex $placed 1]}]um
-        set placed [box values]
-        select clear
-        return $placed
-    }
-
     proc draw {} {
         variable junction_prefix
         variable up_half
@@ -177,7 +126,7 @@ namespace eval ::tap_layout {
 
         # series resistor at the west, turned so that its TAP end faces the pair
         set series_y [expr {($south + $north - [dict get $series w]) / 2}]
-        set resistor [place_turned rppd series 0.18 $series_y [dict merge $series {bar 0 guard 0 vias 0}]]
+        set resistor [place_device rppd series 0.18 $series_y [dict merge $series {bar 0 guard 0 vias 0}] 90]
         lassign $resistor rx0 ry0 rx1 ry1
 
         # n+ stripe at the bottom in its substrate tap ring
@@ -217,7 +166,7 @@ namespace eval ::tap_layout {
         set vss_x [expr {$block_x + $width - 2.6}]
         foreach {name x0 y0 top} [list VSS $vss_x $south 4 VDD $up_x $up_y 3] {
             paint_box via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 2.5}] [expr {$y0 + $tap_width - 0.1}]
-            stack $x0 $y0 [expr {$x0 + 2.6}] [expr {$y0 + 2.6}] 2 $top
+            via_stack $x0 $y0 [expr {$x0 + 2.6}] [expr {$y0 + 2.6}] 2 $top
             port_label $name metal$top $x0 $y0 [expr {$x0 + 2.6}] [expr {$y0 + 2.6}]
         }
     }

@@ -78,33 +78,36 @@ def test_pieces_of_one_net_count_as_one():
     assert junction_areas.value(params(line)["as"]) == pytest.approx(20e-12)
 
 
-def test_devices_of_two_cells(tmp_path):
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt other A VDD\nxsmall A gate A VDD sg13_hv_pmos w=1u l=0.5u ng=1"
-                     " as=2p ad=2p ps=6u pd=6u\n.ends other\n")
+def two_cell_case(tmp_path, name, width, junction, gate0, gate1):
+    """A flat extraction of the test cell and a second cell NAME, and the arguments to fix it."""
+    second = tmp_path / f"{name}.spice"
+    second.write_text(f".subckt {name} A VDD\nxsmall A gate A VDD sg13_hv_pmos w={width} l=0.5u ng=1"
+                      f" {junction}\n.ends {name}\n")
     extracted = tmp_path / "flat.spice"
-    extracted.write_text("X0 PAD g PAD VDD sg13_hv_pmos ad=10p pd=15u as=0 ps=0 w=1.26u l=0.5u\n"
-                         "X1 A g A VDD sg13_hv_pmos ad=0 pd=0 as=9p ps=9u w=1u l=0.5u\n")
+    extracted.write_text(f"X0 PAD {gate0} PAD VDD sg13_hv_pmos ad=10p pd=15u as=0 ps=0 w=1.26u l=0.5u\n"
+                         f"X1 A {gate1} A VDD sg13_hv_pmos ad=0 pd=0 as=9p ps=9u w={width} l=0.5u\n")
     out = tmp_path / "out.spice"
-    assert junction_areas.main([str(extracted), "--schematic", SCHEMATIC, "cell", "--schematic", str(other),
-                                "other", "--out", str(out)]) == 0
-    lines = {line.split()[0]: line for line in out.read_text().splitlines() if line.startswith("X")}
+    arguments = [str(extracted), "--schematic", SCHEMATIC, "cell", "--schematic", str(second), name,
+                 "--out", str(out)]
+    return arguments, out
+
+
+def x_lines(out):
+    return {line.split()[0]: line for line in out.read_text().splitlines() if line.startswith("X")}
+
+
+def test_devices_of_two_cells(tmp_path):
+    arguments, out = two_cell_case(tmp_path, "other", "1u", "as=2p ad=2p ps=6u pd=6u", "g", "g")
+    assert junction_areas.main(arguments) == 0
+    lines = x_lines(out)
     assert junction_areas.value(params(lines["X0"])["as"]) == pytest.approx(20e-12)
     assert junction_areas.value(params(lines["X1"])["ad"]) == pytest.approx(2e-12)
 
 
 def test_instance_tells_alike_fingers_apart(tmp_path):
-    twin = tmp_path / "twin.spice"
-    twin.write_text(".subckt twin A VDD\nxsmall A gate A VDD sg13_hv_pmos w=1.26u l=0.5u ng=1"
-                    " as=3p ad=3p ps=7u pd=7u\n.ends twin\n")
-    extracted = tmp_path / "flat.spice"
-    extracted.write_text("X0 PAD xup_gate PAD VDD sg13_hv_pmos ad=10p pd=15u as=0 ps=0 w=1.26u l=0.5u\n"
-                         "X1 A xtwin_gate A VDD sg13_hv_pmos ad=0 pd=0 as=9p ps=9u w=1.26u l=0.5u\n")
-    out = tmp_path / "out.spice"
-    arguments = [str(extracted), "--schematic", SCHEMATIC, "cell", "--schematic", str(twin), "twin",
-                 "--out", str(out)]
+    arguments, out = two_cell_case(tmp_path, "twin", "1.26u", "as=3p ad=3p ps=7u pd=7u", "xup_gate", "xtwin_gate")
     assert junction_areas.main(arguments) == 1
     assert junction_areas.main(arguments + ["--instance", "cell=xup", "--instance", "twin=xtwin"]) == 0
-    lines = {line.split()[0]: line for line in out.read_text().splitlines() if line.startswith("X")}
+    lines = x_lines(out)
     assert junction_areas.value(params(lines["X0"])["as"]) == pytest.approx(20e-12)
     assert junction_areas.value(params(lines["X1"])["as"]) == pytest.approx(3e-12)
