@@ -50,7 +50,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit
+test: unit schematics
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 model-check:
@@ -108,3 +108,8 @@ $(LAYOUT)/pad_cell.extracted.spice: $(LAYOUT)/magic/pad_cell.spice scripts/junct
 	$(PYTHON) scripts/junction_areas.py $< $(foreach cell,$(JUNCTION_CELLS),--schematic cells/$(cell).spice $(cell)) \
 	  --instance diode_up=xup --instance diode_down=xdown --instance secondary=xsecondary \
 	  --instance sense_tap=xsense --instance force_tap=xforce --out $@
+
+# each cell's xschem schematic netlisted into build/xschem and compared with its SPICE cell
+.PHONY: schematics
+schematics:
+	$(PYTHON) scripts/xschem_check.py

@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 100 -20 100 20 {}
+L 4 100 20 -100 20 {}
+L 4 -100 20 -100 -20 {}
+L 4 -120 0 -100 0 {}
+L 4 100 0 120 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=PAD dir=inout}
+B 5 117.5 -2.5 122.5 2.5 {name=VDD dir=inout}
+T {PAD} -95 -6 0 0 0.2 0.2 {}
+T {VDD} 95 -6 0 1 0.2 0.2 {}
+T {@symname} -100 -45 0 0 0.25 0.25 {}
+T {@name} -100 25 0 0 0.2 0.2 {}

@@ -180,8 +180,10 @@ transistors keep their capacitance and leakage.
 ![PS discharge](doc/plots/hbm_ps.png)
 ![ND discharge](doc/plots/hbm_nd.png)
 
-The plots are drawn by scripts/plot_discharge.py from the discharge.raw files of a `signoff run` of commit
-edba518, whose cells are the same (hbm_ps and hbm_nd, ss at 125 C and ff at -40 C); the grey line is the 7.0 V limit, which applies from 2 ns on.
+The plots are drawn by scripts/plot_discharge.py from the discharge.raw files that `make plots` wrote
+(signoff sim of hbm_ps and hbm_nd at ss and ff, commit 6f0d1c4 with the layout scripts of the following
+commit, which draw the same GDS), on the extracted core: ss at 125 C and ff at -40 C. The grey line is the
+7.0 V limit, which applies from 2 ns on.
 
 ### Run time
 
