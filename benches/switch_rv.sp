@@ -40,6 +40,9 @@ echo "s1_dr_ohm = $&s1_dr"
 echo "s2_dr_ohm = $&s2_dr"
 echo "channel_dr_ohm = $&channel_dr"
 
+* the curve for the datasheet: IN, then the channel, S1 and S2 resistances
+wrdata switch_rv.txt v(in) resistance resistance_s1 resistance_s2
+
 ac lin 1 1meg 1meg
 let channel_c = abs(imag(i(vac)))/(2*pi*1e6)*1e12
 let channel_drc = dc1.channel_dr*channel_c

@@ -17,6 +17,8 @@ cases=(
   "passives_bcs tt_passives_bcs -"
 )
 benches=(diode clamp_dc clamp_on supply_ramp hbm_nd switch_rv thd level_shifter vddl_detector latch mux)
+# benches that set their own supply, so a crossing of VDD alone is their corner's own run
+own_supply=" clamp_on supply_ramp hbm_nd "
 
 status=0
 {
@@ -35,6 +37,10 @@ for entry in "${cases[@]}"; do
   read -r name corner at <<< "$entry"
   for bench in "${benches[@]}"; do
     log="$out/${name}_${bench}.log"
+    if [[ "$at" == vdd=* && "$own_supply" == *" $bench "* ]]; then
+      echo "| $name | $bench | (none) | not applicable: the bench sets its own supply, so its corner's run stands |" >> "$table.new"
+      continue
+    fi
     args=(sim "$config" "$bench" --corner "$corner" --out "$out/${name}_${bench}" -j 1)
     [ "$at" != "-" ] && args+=(--at "$at")
     signoff "${args[@]}" > "$log" 2>&1 || status=1

@@ -1,0 +1,135 @@
+"""Curves of the datasheet: channel resistance, pad capacitance and the THD spectrum."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from thd import RecordError, coherent_points, read_record  # noqa: E402
+
+
+class CurveError(Exception):
+    pass
+
+
+def read_switch_rv(path):
+    """IN and the channel, S1 and S2 resistances from switch_rv's wrdata file (a scale column before each)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CurveError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 8 or data.shape[0] < 3:
+        raise CurveError(f"{path}: expected 8 columns and at least 3 rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise CurveError(f"{path}: values that are not finite")
+    return data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
+def read_pad_cv(path):
+    """Pad level and capacitance from the 'cv LEVEL PF' lines of pad_cv's log."""
+    try:
+        with open(path, encoding="latin-1") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error}") from error
+    points = []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != "cv":
+            continue
+        try:
+            level, capacitance = float(fields[1]), float(fields[2])
+        except (IndexError, ValueError) as error:
+            raise CurveError(f"{path}: garbled line {line!r}") from error
+        points.append((level, capacitance))
+    if len(points) < 3:
+        raise CurveError(f"{path}: {len(points)} cv lines, at least 3 needed")
+    levels = [level for level, _ in points]
+    if levels != sorted(levels) or len(set(levels)) != len(levels):
+        raise CurveError(f"{path}: levels not rising, so a failed point may have repeated its neighbour")
+    capacitances = [capacitance for _, capacitance in points]
+    if any(a == b for a, b in zip(capacitances, capacitances[1:])):
+        raise CurveError(f"{path}: two neighbouring points read exactly alike, so a failed analysis kept its value")
+    return np.array(levels), np.array(capacitances)
+
+
+def spectrum_dbc(time, value, frequency):
+    """Frequencies and levels in dBc against the fundamental of a coherent record."""
+    count, periods = coherent_points(time, frequency)
+    samples = value[:count] - np.mean(value[:count])
+    magnitude = np.abs(np.fft.rfft(samples)) * 2.0 / count
+    fundamental = magnitude[periods]
+    if not fundamental > 0 or np.argmax(magnitude[1:]) + 1 != periods:
+        raise CurveError("the fundamental is not the largest tone of the record")
+    step = (time[count - 1] - time[0]) / (count - 1)
+    frequencies = np.arange(magnitude.size) / (count * step)
+    return frequencies, 20 * np.log10(np.maximum(magnitude, 1e-300) / fundamental)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--switch-rv", required=True, help="switch_rv.txt of a switch_rv run")
+    parser.add_argument("--pad-cv", required=True, help="run.log of a pad_cv run")
+    parser.add_argument("--thd", required=True, help="thd_wave.txt of a thd run")
+    parser.add_argument("--label", required=True, help="the run, for the titles")
+    parser.add_argument("--out", required=True, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+
+    try:
+        level, channel, first, second = read_switch_rv(args.switch_rv)
+        pad_level, capacitance = read_pad_cv(args.pad_cv)
+        time, value = read_record(args.thd)
+        frequencies, levels = spectrum_dbc(time, value, 100e3)
+    except (CurveError, RecordError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(level, channel, label="channel")
+    axes.plot(level, first, "--", label="S1")
+    axes.plot(level, second, ":", label="S2")
+    axes.set_xlabel("signal level (V)")
+    axes.set_ylabel("on-resistance (ohm)")
+    axes.set_title(f"Channel on-resistance, {args.label}", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "channel_rv.png"), dpi=100)
+    plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(pad_level, capacitance, "o-")
+    axes.axhline(1.2, color="grey", linewidth=1)
+    axes.set_ylim(0, 1.4)
+    axes.set_xlabel("pad level (V)")
+    axes.set_ylabel("pad capacitance at 1 MHz (pF)")
+    axes.set_title(f"Pad capacitance, channel on, SAR in hold, {args.label}", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "pad_cv.png"), dpi=100)
+    plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    shown = (frequencies > 0) & (frequencies <= 1.05e6)
+    axes.plot(frequencies[shown] / 1e3, levels[shown], linewidth=0.8)
+    axes.axhline(-70, color="grey", linewidth=1)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.set_title(f"Track-mode spectrum on the SAR capacitor, 100 kHz, {args.label}", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "thd_spectrum.png"), dpi=100)
+    plt.close(figure)
+    print(f"datasheet_plots: channel_rv.png, pad_cv.png, thd_spectrum.png in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
