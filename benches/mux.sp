@@ -3,7 +3,7 @@ mux: each channel selected in turn, the other pads switching full swing at 1 MHz
 .include benches/sar_network.spice
 
 .param level0 = 0.45 level1 = 1.30 level2 = 2.15 level3 = 2.85
-.param window = 1u gap = 20n edge = 5n ahead = 200n
+.param window = 1u edge = 5n ahead = 200n
 
 * supplies
 Vvdd VDD 0 {vdd}
@@ -37,19 +37,36 @@ Rsrc1 SRC1 PAD1 1k
 Rsrc2 SRC2 PAD2 1k
 Rsrc3 SRC3 PAD3 1k
 
-* selects from core logic at VDDL, break before make; channel 0 is selected from the
-* start, so the operating point finds AOUT and the SAR capacitor driven
-Vsel0 SELD0 0 PWL(0 {vddl} {window} {vddl} {window + 2n} 0)
-Vsel1 SELD1 0 PWL(0 0 {window + gap} 0 {window + gap + 2n} {vddl} {2 * window} {vddl} {2 * window + 2n} 0)
-Vsel2 SELD2 0 PWL(0 0 {2 * window + gap} 0 {2 * window + gap + 2n} {vddl} {3 * window} {vddl} {3 * window + 2n} 0)
-Vsel3 SELD3 0 PWL(0 0 {3 * window + gap} 0 {3 * window + gap + 2n} {vddl} {4 * window} {vddl})
-Vtest TESTD 0 0
+* selects from the select logic, run by Icarus inside ngspice (make logic-cosim builds it)
+* The requests name a channel a window from the start; the logic breaks before it makes,
+* so channel 0 comes on about 0.3 us after reset and each later one about 0.26 us into its window.
+.param reset_end = 50n
+Vrst RSTV 0 PWL(0 0 {reset_end} 0 {reset_end + 1n} 1)
+Vch1 CH1V 0 PWL(0 0 {2 * window} 0 {2 * window + 1n} 1)
+Vch0 CH0V 0 PWL(0 0 {window} 0 {window + 1n} 1 {2 * window} 1 {2 * window + 1n} 0 {3 * window} 0 {3 * window + 1n} 1)
+Ven ENV 0 1
+Vtestreq TESTV 0 0
+Vcontreq CONTV 0 0
+Arequests [RSTV CH1V CH0V ENV TESTV CONTV] [rst_d ch1_d ch0_d en_d test_d cont_d] request_bridge
+Alogic [rst_d ch1_d ch0_d en_d test_d cont_d] [sel3_d sel2_d sel1_d sel0_d testout_d contout_d] select_logic
+Apins [sel0_d sel1_d sel2_d sel3_d testout_d contout_d] [LOGIC0 SELD1 SELD2 SELD3 TESTD CONTD] pin_bridge
+.model request_bridge adc_bridge in_low=0.5 in_high=0.5
+.model select_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/select_cosim.vvp"]
+.model pin_bridge dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
+* a core-logic output's source resistance
 Rsel0 SELD0 SEL0 1k
 Rsel1 SELD1 SEL1 1k
 Rsel2 SELD2 SEL2 1k
 Rsel3 SELD3 SEL3 1k
 Rtest TESTD TEST 1k
-Rcont TESTD CONT 1k
+Rcont CONTD CONT 1k
+
+* SEL0 is also held high for the first 2 ns, so that the operating point has channel 0 on.
+* The logic starts in reset with every select low, and from that state the operating point
+* failed at ss and ff (gmin and source stepping, then the transient operating point). From 3 ns
+* the logic alone drives SEL0, low until it raises it at about 0.33 us.
+Vstart START 0 PWL(0 {vddl} 2n {vddl} 3n 0)
+Bsel0 SELD0 0 V = max(V(LOGIC0), V(START))
 
 * tester lines idle
 Rforce FORCE 0 10meg
@@ -59,7 +76,10 @@ Rsense SENSE 0 10meg
 
 .control
 set num_threads=1
-save v(AOUT) v(SRC0) v(SRC1) v(SRC2) v(SRC3)
+* With XSPICE devices in the deck ngspice lowers the truncation tolerance from 7 to 1 for the
+* whole circuit. xtrtol keeps the default of the bench without the logic.
+set xtrtol=7
+save v(AOUT) v(SRC0) v(SRC1) v(SRC2) v(SRC3) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(TEST) v(CONT)
 tran 1n 4u
 let channel = vector(4)
 
@@ -95,10 +115,31 @@ let error0 = channel[0]
 let error1 = channel[1]
 let error2 = channel[2]
 let error3 = channel[3]
-echo "channel0_error_mv = $&error0"
-echo "channel1_error_mv = $&error1"
-echo "channel2_error_mv = $&error2"
-echo "channel3_error_mv = $&error3"
-echo "error_mv = $&error"
+
+* The figures count only if the logic held SEL0 low after the start, selected each channel in
+* its window and left TEST and CONT low. A run whose logic did not start would otherwise print
+* large errors as figures.
+meas tran selected0 min v(SEL0) from=0.5u to=0.99u
+meas tran selected1 min v(SEL1) from=1.5u to=1.99u
+meas tran selected2 min v(SEL2) from=2.5u to=2.99u
+meas tran selected3 min v(SEL3) from=3.5u to=3.99u
+meas tran released0 max v(SEL0) from=0.1u to=0.3u
+meas tran test_peak max v(TEST)
+meas tran cont_peak max v(CONT)
+let selected = vector(4)
+let selected[0] = selected0
+let selected[1] = selected1
+let selected[2] = selected2
+let selected[3] = selected3
+let logic_ok = (vecmin(selected) gt 0.5) and (released0 lt 0.1) and (test_peak lt 0.1) and (cont_peak lt 0.1)
+if logic_ok
+  echo "channel0_error_mv = $&error0"
+  echo "channel1_error_mv = $&error1"
+  echo "channel2_error_mv = $&error2"
+  echo "channel3_error_mv = $&error3"
+  echo "error_mv = $&error"
+else
+  echo "select logic did not select each channel in turn: selects $&selected V, SEL0 before its select $&released0 V, TEST $&test_peak V, CONT $&cont_peak V"
+end
 .endc
 .end

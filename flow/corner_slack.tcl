@@ -1,0 +1,8 @@
+# worst setup and hold slack of each corner, after extraction
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  set scene [sta::find_scene $corner]
+  puts $report [format "%s setup %s" $corner [sta::format_time [sta::worst_slack_scene $scene max] 4]]
+  puts $report [format "%s hold %s" $corner [sta::format_time [sta::worst_slack_scene $scene min] 4]]
+}
+close $report
