@@ -15,16 +15,17 @@ LEAVES  := diode_up diode_down secondary sense_tap force_tap rail_clamp
 LAYOUT  := build/layout
 
 hbm_bench = hbm_$(shell echo $(MODE) | tr 'A-Z' 'a-z')
+COSIM   := build/logic/select_cosim.vvp
 
-.PHONY: sim hbm bench unit layout extracted signoff pending test model-check crossings plots clean
+.PHONY: sim hbm bench unit layout extracted signoff pending test model-check model-decay crossings plots clean
 
-sim:
+sim: $(COSIM)
 	$(SIGNOFF) sim $(CONFIG) mux --corner $(CORNER) --at temp=$(TEMP)
 
 hbm:
 	$(SIGNOFF) sim $(CONFIG) $(hbm_bench) --corner $(CORNER)
 
-bench:
+bench: $(COSIM)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
@@ -41,7 +42,7 @@ $(LAYOUT)/pad_core_drawn.spice: layout/*.tcl scripts/gds_markers.py scripts/layo
 	$(MAGIC) layout/assemble.tcl > $(LAYOUT).assembly.log 2>&1 || { tail -20 $(LAYOUT).assembly.log; exit 1; }
 	$(PYTHON) scripts/layout_figures.py --out $@
 
-signoff: layout extracted
+signoff: layout extracted $(COSIM)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -53,9 +54,14 @@ pending:
 test: unit schematics
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
+# the model against the transistors at one corner
 model-check:
-	@echo "model-check: the real-number model is not built yet" >&2
-	@exit 1
+	$(SIGNOFF) sim $(CONFIG) model_check --corner $(CORNER)
+
+# the model's 10 us decay of every mode at both polarities, at tt, into the model notes
+model-decay:
+	$(SIGNOFF) sim $(CONFIG) model_fit --corner tt
+	$(PYTHON) scripts/model_decay.py --params build/model/tt/params.sv --doc doc/notes/model.md
 
 crossings: layout
 	scripts/crossings.sh
@@ -69,6 +75,15 @@ plots: layout
 	  "ss 125 C=build/plots/spec/hbm_nd/ss_temp_125/discharge.raw" \
 	  "ff -40 C=build/plots/spec/hbm_nd/ff_temp_-40/discharge.raw"
 	$(PYTHON) scripts/layout_png.py $(LAYOUT)/pad_cell.gds --output doc/plots/pad_cell.png
+
+# the datasheet's curves at tt, outside CI (needs matplotlib)
+datasheet-plots: layout extracted
+	$(SIGNOFF) sim $(CONFIG) switch_rv thd --corner tt --out build/datasheet/signoff
+	$(SIGNOFF) sim sweeps/datasheet.toml pad_cv --corner tt --out build/datasheet/sweeps
+	$(PYTHON) scripts/datasheet_plots.py --label "tt, $$(git rev-parse --short HEAD)" --out doc/plots \
+	  --switch-rv build/datasheet/signoff/spec/switch_rv/tt/switch_rv.txt \
+	  --pad-cv build/datasheet/sweeps/spec/pad_cv/tt/run.log \
+	  --thd build/datasheet/signoff/spec/thd/tt/thd_wave.txt
 
 clean:
 	rm -rf build
@@ -110,6 +125,22 @@ $(LAYOUT)/pad_cell.extracted.spice: $(LAYOUT)/magic/pad_cell.spice scripts/junct
 	  --instance sense_tap=xsense --instance force_tap=xforce --out $@
 
 # each cell's xschem schematic netlisted into build/xschem and compared with its SPICE cell
-.PHONY: schematics
+.PHONY: schematics datasheet-plots logic-cosim logic-bench logic-reset flow
 schematics:
 	$(PYTHON) scripts/xschem_check.py
+
+# the select logic: its cosimulation object for the mux bench, its benches and its flow
+logic-cosim: $(COSIM)
+
+$(COSIM): rtl/select_control.sv benches/logic/select_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-bench:
+	scripts/logic_sim.sh logic_bench
+
+logic-reset:
+	scripts/logic_sim.sh logic_reset
+
+flow:
+	flow/run.sh

@@ -191,7 +191,8 @@ On the schematic (the first landing), CPU time of one run at ss, single-threaded
 test_sense 175 to 250 s, thd 100 to 145 s, mux 83 s, each discharge bench 7 to 8 s a temperature, and the
 whole `.ci/run` 14.0 minutes on 8 cores.
 
-On the extracted core, measured here with /usr/bin/time and ps while other runs shared the machine:
+On the extracted core with every clamp finger its own instance (Magic's netlist), measured with
+/usr/bin/time and ps while other runs shared the machine:
 
 | Bench | Time |
 |---|---|
@@ -201,8 +202,14 @@ On the extracted core, measured here with /usr/bin/time and ps while other runs 
 | thd at ss | over 16 CPU minutes, so its time-out is 60 minutes |
 | the whole macro configuration | 44 minutes wall with seven workers, the planted fault included |
 
-The extracted core so pushes CI past its 30-minute aim, and vddl_loss, which the extracted clamps and
-junction leaves slow down most, is the first candidate for a schematic configuration of its own.
+The clamp's 243 extracted devices (200 clamp fingers and the drivers' fingers) made the four clamps
+nearly a thousand PSP instances. The project now signs off its own extraction of the rail clamp
+(scripts/merge_fingers.py, with tests), Magic's netlist with the parallel fingers of each device merged
+into one kit device with m and the summed junction areas, so that each clamp is 8 devices. With it, on the
+same commit and benches (`signoff sim` and `signoff run` here, 2026-12-23): hbm_nd at ss, both
+temperatures, 24 s wall (ND peak 5.39 V, as before), vddl_loss at tt 9.6 minutes (off time 2.93 us, as
+before), and `signoff run signoff/budpadguard.toml` 19.8 minutes wall and 119 CPU minutes, while three
+other jobs shared the machine.
 
 ## Running it
 
