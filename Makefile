@@ -55,11 +55,11 @@ test: unit schematics
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # the model against the transistors at one corner
-model-check:
+model-check: layout extracted
 	$(SIGNOFF) sim $(CONFIG) model_check --corner $(CORNER)
 
 # the model's 10 us decay of every mode at both polarities, at tt, into the model notes
-model-decay:
+model-decay: layout extracted
 	$(SIGNOFF) sim $(CONFIG) model_fit --corner tt
 	$(PYTHON) scripts/model_decay.py --params build/model/tt/params.sv --doc doc/notes/model.md
 

@@ -219,8 +219,10 @@ On a fresh machine with the tools below, from a clone of this repository:
     make sim CORNER=tt TEMP=27     # the main function: each channel in turn onto AOUT
 
 `make hbm MODE=PS CORNER=tt` runs one discharge bench (PS, NS, PD or ND), `make bench BENCH=thd CORNER=ss`
-any bench of the configuration, and `make model-check` fails with "not built yet" until the real-number
-model exists.
+any bench of the configuration, and `make model-check CORNER=ff` the real-number model against the
+transistors at one corner. Outside CI, `make model-decay` runs the model's 10 us decay of every mode,
+`make crossings` the corner crossings, `make flow` the select logic's OpenROAD flow alone, and
+`make plots` and `make datasheet-plots` redraw the curves of doc/plots. The datasheet is doc/datasheet.md.
 
 ## Tools
 
@@ -230,10 +232,13 @@ model exists.
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 |
 | Python 3 with NumPy and pytest | the THD and stress measurements and their tests; .ci/run installs pytest |
-| matplotlib | scripts/plot_discharge.py only, which draws the plots in doc/plots; CI does not use it |
+| matplotlib | scripts/plot_discharge.py and scripts/datasheet_plots.py, which draw the plots in doc/plots; CI does not use it |
 | GNU make | the targets above |
 | Magic 8.3 | draws the protection core from layout/ with the kit's device generators (`make layout`) |
 | KLayout's Python module | resistor markers, path figures and the layout picture from the GDS; .ci/run installs it if missing |
+| xschem | netlists the schematics in xschem/ for their check against the SPICE cells |
+| Icarus Verilog 13 | the select logic's bench and reset test, the real-number model, and the logic in the mux bench through d_cosim |
+| Yosys and OpenROAD-flow-scripts | the select logic's stock flow, in $FLOW_HOME (default /opt/orfs/flow) |
 
 ## Layout of the repository
 
@@ -245,5 +250,9 @@ model exists.
 | benches/ | ngspice decks, one a figure group, and the bench loads (SAR network, discharge tester) |
 | scripts/ | measurements written here (THD from an FFT, device stress from a raw file) and the layout's generators (markers, path figures, junction areas, pad wiring, picture) |
 | signoff/ | the configuration, the locked limits and the pending list |
+| rtl/ | the select logic (select_control) in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the macro, a block a module |
+| flow/ | the select logic's OpenROAD flow script and its configuration |
+| xschem/ | schematics and symbols of every cell |
 | tests/ | tests of the measurements, and the planted faults |
 | doc/ | the design review table and notes on each design failure |

@@ -1,0 +1,162 @@
+# budpadguard datasheet
+
+budpadguard is a four-channel analog input macro on IHP SG13G2 for the 12-bit SAR ADC of a 3.3 V
+microcontroller. Each pad has its own ESD protection: a gated p+ junction to VDD, a gated n+ junction to
+VSS, a 300 ohm rppd and a small second pair, and an RC-triggered rail clamp in its pad cell. Behind the
+protection, a T-switch channel connects the selected pad to the shared output AOUT, which drives the SAR's
+sampling network. Force and sense lines let a tester measure each channel's resistance and each pad's
+diode continuity. Every transistor is an sg13_hv device, and the bond pads are outside the macro.
+
+## Pins
+
+| Pin | Direction | Range in use | Function |
+|---|---|---|---|
+| PAD0 to PAD3 | analog | -0.3 V to VDD+0.3 V | bonded analog inputs |
+| AOUT | analog | 0 to VDD | mux output to the SAR sampling network |
+| FORCE | analog | -0.8 V to VDD+0.8 V | test force line, shared by the four pads |
+| SENSE | analog | -0.8 V to VDD+0.8 V | test sense line, shared, high impedance |
+| SEL0 to SEL3 | input, VDDL level | | channel selects, one-hot, active high |
+| TEST | input, VDDL level | | test mode: the selected pad to FORCE and SENSE |
+| CONT | input, VDDL level | | with TEST, diode continuity through the pad's own force tap |
+| VDD | supply | 3.0 V to 3.6 V | analog and protection supply |
+| VDDL | supply | 1.08 V to 1.32 V | core supply of the select inputs |
+| VSS | ground | 0 V | ground and substrate |
+
+The selects, TEST and CONT are driven by the select logic (select_control) in the core domain. It makes
+the selects one-hot with a break-before-make gap, allows TEST only with a channel selected and CONT only
+with TEST, and drops both before any channel change.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Pad signal for the THD figure | 0.2 | | VDD-0.2 | V |
+| Source impedance for the THD figure | | 1 | | kohm |
+| SAR sampling capacitor (bench load) | | 4 | | pF |
+
+The three sign-off corners are tt (3.3 V, VDDL 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C, slow passives)
+and ff (3.6 V, 1.32 V, 125 C, fast passives). The discharge figures are also taken at -40 C and 125 C at
+each corner. The crossings that the three corners miss were run once outside CI; their results and the
+rows they added are in the crossings table (doc/crossings.md).
+
+## Absolute limits
+
+| Parameter | Limit | Reason |
+|---|---|---|
+| Pad, FORCE and SENSE | -0.8 V to VDD+0.8 V | the test switches keep their off state to 0.8 V past a rail |
+| Voltage across any device but the primaries | 5.0 V | below the hv devices' 5.3 V drain-source breakdown |
+| Gate oxide of the primaries | 6.8 V | the oxide's minimum thickness at 10 MV/cm |
+| Reverse junction voltage of the primaries | 12 V | the hv junction breakdown |
+| HBM discharge at any pad | 2 kV | CESD 100 pF, RESD 1.5 kohm, the tester network below |
+
+Note that an off test switch with a line brought 0.45 V to 0.7 V below VSS at power-up conducts tens to
+hundreds of microamps until its gate selector follows the line. This is listed as an open item below.
+
+## Power-up and VDDL sequencing
+
+VDD may come up before, with or after VDDL. A detector in the VDD domain resets every level shifter
+and holds every channel and test switch off while VDDL is absent. Its falling trip lies between 0.42 V (ff,
+125 C) and 0.64 V (ss, -40 C), with 0.23 V to 0.31 V of hysteresis, and its release is below 0.9 V at
+every corner. After VDDL is lost (in 1 us, or left floating), every switch is off within 5.5 us of VDDL
+falling through 0.6 V. For a slow fall (1 ms), the switches go off within 1 ns of the detector's trip, which
+at ff and 125 C is about 100 us after VDDL passes 0.6 V. During a 10 ns VDD step or a 100 us VDD ramp
+without VDDL, no switch is enabled.
+
+The select logic must hold every select low for at least twice the level shifter's delay between one
+channel and the next. The shifter's worst delay is 3.6 ns (ss, -40 C, VDD 3.6 V, VDDL 1.08 V), and the
+select logic keeps a gap of at least 200 ns.
+
+## Discharge modelling
+
+The kit's hv PSP cards carry almost no forward junction current at ESD levels, so every discharge
+figure in this datasheet uses the kit's forward-fitted ESD diode model (diodevdd_mod and diodevss_mod)
+across each primary, secondary and tap junction. Its area is the kit-equivalent area computed from the
+drawn stripes (271.7 um2 p+ and 196.7 um2 n+ a pad), and its charge terms are zero, so the transistors
+keep their own capacitance and leakage. The discharge path's metal resistances are computed from the
+drawn widths, lengths and via counts with the kit's typical sheet and via resistances. Snapback and
+avalanche are not modelled, which is why the stress rows hold every device below its breakdown.
+
+The discharge tester is CESD 100 pF charged to 2 kV, a switch closing with a 0.15 ns edge, RESD
+1.5 kohm with 1 pF across it, 5 uH in series and 10 pF from the pin to the tester ground. The zapped pad
+is an end pad (PAD3, or PAD0 pin to pin), which gives the worst sharing between the four clamps.
+
+![PS discharge](plots/hbm_ps.png)
+
+PS mode (PAD3 positive against VSS) on the extracted core with the forward ESD model, ss at 125 C and
+ff at -40 C, from `make plots` (see the README's results section for its run). The grey line is the
+7.0 V limit from 2 ns on.
+
+![ND discharge](plots/hbm_nd.png)
+
+ND mode (PAD3 negative against VDD), the same run and modelling.
+
+## Signal path
+
+![Channel on-resistance](plots/channel_rv.png)
+
+The channel's on-resistance against the signal level (schematic channel, tt), and the shares of S1 and
+S2. Its change over 0.2 V to VDD-0.2 V times the capacitance it adds sets the distortion.
+
+![Pad capacitance](plots/pad_cv.png)
+
+Pad capacitance at 1 MHz against the pad's level with channel 0 on and the SAR in hold (extracted core,
+tt). The grey line is the 1.2 pF limit, which applies at VDD/2.
+
+![THD spectrum](plots/thd_spectrum.png)
+
+Track-mode spectrum on the SAR capacitor for a 100 kHz sine from 0.2 V to VDD-0.2 V behind 1 kohm
+(extracted core, tt). The grey line is the -70 dBc limit on the harmonics' sum.
+
+These three curves come from `make datasheet-plots` (scripts/datasheet_plots.py), whose runs are named
+in the plots' titles.
+
+## Test mode
+
+The tester reaches each pad through FORCE and SENSE. The SAR must be in hold with its sampling switch
+open during both measurements, so that AOUT is loaded only by the macro.
+
+| Part | TEST | TEST and CONT |
+|---|---|---|
+| selected channel | on | off |
+| AOUT force switch | on | off |
+| selected pad's force tap switch | off | on |
+| selected pad's sense switch | on | on |
+
+Channel resistance (TEST). The pad is held by the tester (for example at VDD/2 through 1 kohm). Select
+the channel, then raise TEST. A current forced into FORCE enters at AOUT, crosses the channel and the
+pad's series resistor, and SENSE reads the pad node itself. The channel resistance is the difference
+between FORCE and SENSE over the forced current. With 100 uA forced either way, SENSE reads the pad node
+within 0.41 mV at every corner (test_sense bench, pad held at 0.2 V, VDD/2 and VDD-0.2 V).
+
+Diode continuity (TEST and CONT). The pad is left open. Select the channel, raise TEST and then CONT.
+The channel and the AOUT force switch turn off, and FORCE reaches the pad through its own force tap, so
+the forced current crosses the pad's own primaries. SENSE then reads one forward drop past a rail.
+
+| Reading, 100 uA forced | tt | ss | ff |
+|---|---|---|---|
+| SENSE, +100 uA, intact pad | 4.02 V | 3.81 V | 4.14 V |
+| SENSE, -100 uA, intact pad | -0.711 V | -0.828 V | -0.525 V |
+| SENSE, +100 uA, up diode missing | 4.11 V | 3.88 V | 4.25 V |
+| SENSE, -100 uA, down diode missing | -0.779 V | -0.880 V | -0.611 V |
+| Shift of a missing primary, worst polarity | 68 mV | 52 mV | 85 mV |
+| Current reaching the primaries, worst polarity | 80.3 uA | 72.6 uA | 79.0 uA |
+
+A missing primary shifts the reading by at least 52 mV at every corner, against a spread of the intact
+reading of about 0.3 V over the corners, so the tester compares each pad against the other pads of the
+same part rather than against a fixed value. These readings are on the extracted core (missing_primary
+and test_sense benches, a whole signoff run of the tree on 2026-12-23). With -100 uA only 73 to 80 uA of the
+current reaches the open pad's primaries at present, against the 90 uA aimed for; this is an open item.
+
+## Figures
+
+<!-- figures begin: generated by scripts/datasheet_table.py -->
+<!-- figures end -->
+
+## Open items
+
+Every figure that is not met yet, and every part of the specification still being built, is listed
+with its best figure and the attempts made in the project's pending list (signoff/pending), which CI
+prints.
