@@ -80,10 +80,12 @@ plots: layout
 datasheet-plots: layout extracted
 	$(SIGNOFF) sim $(CONFIG) switch_rv thd --corner tt --out build/datasheet/signoff
 	$(SIGNOFF) sim sweeps/datasheet.toml pad_cv --corner tt --out build/datasheet/sweeps
+	$(SIGNOFF) sim $(CONFIG) model_check --corner tt --out build/datasheet/model
 	$(PYTHON) scripts/datasheet_plots.py --label "tt, $$(git rev-parse --short HEAD)" --out doc/plots \
 	  --switch-rv build/datasheet/signoff/spec/switch_rv/tt/switch_rv.txt \
 	  --pad-cv build/datasheet/sweeps/spec/pad_cv/tt/run.log \
-	  --thd build/datasheet/signoff/spec/thd/tt/thd_wave.txt
+	  --thd build/datasheet/signoff/spec/thd/tt/thd_wave.txt \
+	  --model-nd build/datasheet/model/spec/model_check/tt
 
 clean:
 	rm -rf build

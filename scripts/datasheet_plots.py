@@ -55,6 +55,25 @@ def read_pad_cv(path):
     return np.array(levels), np.array(capacitances)
 
 
+def read_model_nd(directory):
+    """Pad voltage against time of the model (nd_model.csv) and the transistors (nd_transistors.txt)."""
+    model_path = os.path.join(directory, "nd_model.csv")
+    transistor_path = os.path.join(directory, "nd_transistors.txt")
+    try:
+        with open(model_path, encoding="utf-8") as handle:
+            header = handle.readline().strip().split(",")
+        model = np.loadtxt(model_path, delimiter=",", skiprows=1, ndmin=2)
+        transistors = np.loadtxt(transistor_path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CurveError(f"cannot read the model check's waveforms in {directory}: {error}") from error
+    if header[:2] != ["time_s", "pad_v"] or model.shape[0] < 3 or transistors.shape[0] < 3 \
+            or transistors.shape[1] < 2:
+        raise CurveError(f"{directory}: not the model check's waveforms")
+    if not (np.all(np.isfinite(model[:, :2])) and np.all(np.isfinite(transistors[:, :2]))):
+        raise CurveError(f"{directory}: values that are not finite")
+    return model[:, 0], model[:, 1], transistors[:, 0], transistors[:, 1]
+
+
 def spectrum_dbc(time, value, frequency):
     """Frequencies and levels in dBc against the fundamental of a coherent record."""
     count, periods = coherent_points(time, frequency)
@@ -73,6 +92,7 @@ def main(argv=None):
     parser.add_argument("--switch-rv", required=True, help="switch_rv.txt of a switch_rv run")
     parser.add_argument("--pad-cv", required=True, help="run.log of a pad_cv run")
     parser.add_argument("--thd", required=True, help="thd_wave.txt of a thd run")
+    parser.add_argument("--model-nd", required=True, help="run folder of a model_check run")
     parser.add_argument("--label", required=True, help="the run, for the titles")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     args = parser.parse_args(argv)
@@ -82,6 +102,7 @@ def main(argv=None):
         pad_level, capacitance = read_pad_cv(args.pad_cv)
         time, value = read_record(args.thd)
         frequencies, levels = spectrum_dbc(time, value, 100e3)
+        model_time, model_pad, transistor_time, transistor_pad = read_model_nd(args.model_nd)
     except (CurveError, RecordError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
@@ -127,7 +148,19 @@ def main(argv=None):
     figure.tight_layout()
     figure.savefig(os.path.join(args.out, "thd_spectrum.png"), dpi=100)
     plt.close(figure)
-    print(f"datasheet_plots: channel_rv.png, pad_cv.png, thd_spectrum.png in {args.out}")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(transistor_time * 1e9, transistor_pad, label="transistors, extracted core")
+    axes.plot(model_time * 1e9, model_pad, "--", label="real-number model")
+    axes.set_xlim(0, 200)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("pad voltage (V)")
+    axes.set_title(f"ND discharge, -2 kV, model against transistors, {args.label}", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "model_nd.png"), dpi=100)
+    plt.close(figure)
+    print(f"datasheet_plots: channel_rv.png, pad_cv.png, thd_spectrum.png, model_nd.png in {args.out}")
     return 0
 
 

@@ -70,3 +70,24 @@ def test_spectrum_of_noise_without_its_tone_fails():
     value = np.sin(2 * math.pi * 300e3 * time)          # the 100 kHz fundamental is absent
     with pytest.raises(datasheet_plots.CurveError):
         datasheet_plots.spectrum_dbc(time, value, 100e3)
+
+
+def test_model_nd_waveforms(tmp_path):
+    (tmp_path / "nd_model.csv").write_text("time_s,pad_v,current_a\n1e-10,-0.1,0\n2e-10,-0.5,0\n3e-10,-1.5,0\n")
+    (tmp_path / "nd_transistors.txt").write_text("1e-10 -0.2 1e-10 0\n2e-10 -0.6 2e-10 0\n3e-10 -1.4 3e-10 0\n")
+    model_time, model_pad, transistor_time, transistor_pad = datasheet_plots.read_model_nd(tmp_path)
+    assert list(model_pad) == [-0.1, -0.5, -1.5]
+    assert list(transistor_pad) == [-0.2, -0.6, -1.4]
+    assert transistor_time[2] == pytest.approx(3e-10)
+
+
+def test_model_nd_wrong_columns_fail(tmp_path):
+    (tmp_path / "nd_model.csv").write_text("time_s,current_a\n1e-10,0\n2e-10,0\n3e-10,0\n")
+    (tmp_path / "nd_transistors.txt").write_text("1e-10 -0.2\n2e-10 -0.6\n3e-10 -1.4\n")
+    with pytest.raises(datasheet_plots.CurveError):
+        datasheet_plots.read_model_nd(tmp_path)
+
+
+def test_model_nd_missing_fails(tmp_path):
+    with pytest.raises(datasheet_plots.CurveError):
+        datasheet_plots.read_model_nd(tmp_path)

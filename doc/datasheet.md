@@ -110,8 +110,15 @@ tt). The grey line is the 1.2 pF limit, which applies at VDD/2.
 Track-mode spectrum on the SAR capacitor for a 100 kHz sine from 0.2 V to VDD-0.2 V behind 1 kohm
 (extracted core, tt). The grey line is the -70 dBc limit on the harmonics' sum.
 
-These three curves come from `make datasheet-plots` (scripts/datasheet_plots.py), whose runs are named
-in the plots' titles.
+![Model against transistors](plots/model_nd.png)
+
+The real-number model (model/, its parameters fitted at the same corner from the block benches) against
+the transistors on the extracted core in ND mode at tt. Over the corners the model's ND peak lies within
+0.6% of the transistors' (model_check bench).
+
+These four curves are drawn by scripts/datasheet_plots.py from `make datasheet-plots` runs of this tree
+on 2026-12-23 (signoff sim at tt; the model check from a clone of commit 0eaaef6, whose cells are the
+same); the commit in each title is the one the picture was drawn at.
 
 ## Test mode
 
