@@ -32,7 +32,8 @@ MODEL_DEFAULTS = {
 TERMINALS = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2}
 
 # xschem's own banner lines; anything else it prints fails the cell
-XSCHEM_CHATTER = ("Using run time directory", "Sourcing ")
+# a first run with an empty HOME also creates ~/.xschem and says so
+XSCHEM_CHATTER = ("Using run time directory", "Sourcing ", "Created ")
 
 XSCHEM_TIMEOUT = 300
 
