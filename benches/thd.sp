@@ -40,6 +40,10 @@ Rcont SELLOW CONT 1k
 Rforce FORCE 0 10meg
 Rsense SENSE 0 10meg
 
+* The operating point at ss stalled on a change of a few ppm in the clamp's extracted
+* perimeters; a nodeset at mid-supply on the channel's output lets it converge.
+.nodeset v(aout)='vmid' v(cap)='vmid'
+
 .option method=gear
 .control
 set num_threads=1

@@ -109,3 +109,12 @@ Channel capacitance past its limit. The first selectors (2 um to each rail, 8 um
 
 Capacitor on the well node. A 10 um x 10 um inverted nfet on well_high, to keep the parked wells still while an off pad swings, brought the mux error from 0.15 mV back to 0.04 mV at tt, but the operating point of the THD bench then failed at ss, -40 C ("timestep too small" in the transient operating point), as MIM capacitors on the test switch's keeper nodes did before. It was removed; the mux error stays at 0.15 mV against 0.4 mV.
 
+
+## Operating point of the THD bench at ss
+
+The clean-clone CI run of 2026-12-23 found no operating point for thd at ss, although the same bench had
+converged an hour before. The only difference in its netlist was the printed precision of the merged
+clamp's perimeters (1.12383e-05 against 1.12383333e-05). The operating point of the whole macro at
+-40 C is so marginal that such a change tips it. A nodeset at mid-supply on AOUT and the SAR capacitor
+lets the transient's operating point converge at ss, tt, ff and ss at 125 C (tried on copies of the CI
+run's decks), and it sets nothing once the operating point is found.
