@@ -187,8 +187,12 @@ Review of the schematic macro, and of the layout plan
      - The extracted macro holds many more instances, so the discharge runs may fill CI.
      - major
      - The first extracted hbm_nd run at ss took 68 CPU seconds for its two temperatures against
-       about 15 on the schematic, so every row runs on the extracted core.
-     - run times in the README
+       about 15 on the schematic, so every row runs on the extracted core. The powered benches were
+       slowed most (vddl_loss 26 minutes a corner), so the project signs off its own extraction of
+       the rail clamp with the identical fingers merged into kit devices with m (8 devices a clamp
+       against 243): hbm_nd at ss 24 s wall with the same peak, vddl_loss 9.6 minutes, the macro
+       configuration 19.8 minutes wall. A full .ci/run under 30 minutes is not shown yet.
+     - run times in the README; ``tests/test_merge_fingers.py``; pending item ci_time
    * - V4
      - The assembly had no DRC, LVS or extraction of its own.
      - major

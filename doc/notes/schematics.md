@@ -29,3 +29,4 @@ One cell can be checked alone (`python3 scripts/xschem_check.py channel`), and t
 - xschem exits with status 0 when a symbol is missing and leaves that instance out of the netlist, and it does the same with a malformed file. The check reads xschem's messages and the netlist's comments and fails on either.
 - The kit's own xschemrc picks its kit from the PDK variable, which can name another kit, so xschem/xschemrc sets the library path itself.
 - pad_core's include lines sit in a code block inside its subcircuit, with paths from build/xschem, where the netlist is written.
+- With an empty HOME, xschem's first run creates ~/.xschem and prints that it did; the first clean-clone CI run failed on that line, so the check now takes it as one of xschem's own messages.

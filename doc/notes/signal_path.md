@@ -112,9 +112,10 @@ Capacitor on the well node. A 10 um x 10 um inverted nfet on well_high, to keep 
 
 ## Operating point of the THD bench at ss
 
-The clean-clone CI run of 2026-12-23 found no operating point for thd at ss, although the same bench had
-converged an hour before. The only difference in its netlist was the printed precision of the merged
-clamp's perimeters (1.12383e-05 against 1.12383333e-05). The operating point of the whole macro at
--40 C is so marginal that such a change tips it. A nodeset at mid-supply on AOUT and the SAR capacitor
-lets the transient's operating point converge at ss, tt, ff and ss at 125 C (tried on copies of the CI
-run's decks), and it sets nothing once the operating point is found.
+The clean-clone CI run of 2026-12-23 (commit 63a21cf) found no operating point for thd at ss, although
+the same bench had converged an hour before. The only difference in its netlist was the printed
+precision of the merged clamp's perimeters (1.12383e-05 against 1.12383333e-05), so the operating point
+of the whole macro at -40 C is marginal enough for such a change to tip it. A nodeset at mid-supply on
+AOUT and the SAR capacitor let the transient's operating point converge on short copies of that run's
+decks at ss, tt, ff and ss at 125 C, but the next clean-clone run (commit a40e0cc) failed thd at ss in
+the same way with the nodeset in place. Not fixed yet.
