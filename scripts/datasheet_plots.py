@@ -111,55 +111,36 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(level, channel, label="channel")
-    axes.plot(level, first, "--", label="S1")
-    axes.plot(level, second, ":", label="S2")
-    axes.set_xlabel("signal level (V)")
-    axes.set_ylabel("on-resistance (ohm)")
-    axes.set_title(f"Channel on-resistance, {args.label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(args.out, "channel_rv.png"), dpi=100)
-    plt.close(figure)
+    def draw(name, title, xlabel, ylabel, curves, limit=None, xlim=None, ylim=None, width=1.5):
+        figure, axes = plt.subplots(figsize=(5, 3.2))
+        for x, y, style, label in curves:
+            axes.plot(x, y, style, label=label, linewidth=width)
+        if limit is not None:
+            axes.axhline(limit, color="grey", linewidth=1)
+        if xlim:
+            axes.set_xlim(*xlim)
+        if ylim:
+            axes.set_ylim(*ylim)
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        axes.set_title(f"{title}, {args.label}", fontsize=9)
+        axes.grid(alpha=0.3)
+        if any(label for _, _, _, label in curves):
+            axes.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(os.path.join(args.out, name), dpi=100)
+        plt.close(figure)
 
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(pad_level, capacitance, "o-")
-    axes.axhline(1.2, color="grey", linewidth=1)
-    axes.set_ylim(0, 1.4)
-    axes.set_xlabel("pad level (V)")
-    axes.set_ylabel("pad capacitance at 1 MHz (pF)")
-    axes.set_title(f"Pad capacitance, channel on, SAR in hold, {args.label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(args.out, "pad_cv.png"), dpi=100)
-    plt.close(figure)
-
-    figure, axes = plt.subplots(figsize=(5, 3.2))
+    draw("channel_rv.png", "Channel on-resistance", "signal level (V)", "on-resistance (ohm)",
+         [(level, channel, "-", "channel"), (level, first, "--", "S1"), (level, second, ":", "S2")])
+    draw("pad_cv.png", "Pad capacitance, channel on, SAR in hold", "pad level (V)",
+         "pad capacitance at 1 MHz (pF)", [(pad_level, capacitance, "o-", None)], limit=1.2, ylim=(0, 1.4))
     shown = (frequencies > 0) & (frequencies <= 1.05e6)
-    axes.plot(frequencies[shown] / 1e3, levels[shown], linewidth=0.8)
-    axes.axhline(-70, color="grey", linewidth=1)
-    axes.set_ylim(-160, 5)
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("level (dBc)")
-    axes.set_title(f"Track-mode spectrum on the SAR capacitor, 100 kHz, {args.label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(args.out, "thd_spectrum.png"), dpi=100)
-    plt.close(figure)
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(transistor_time * 1e9, transistor_pad, label="transistors, extracted core")
-    axes.plot(model_time * 1e9, model_pad, "--", label="real-number model")
-    axes.set_xlim(0, 200)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("pad voltage (V)")
-    axes.set_title(f"ND discharge, -2 kV, model against transistors, {args.label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(args.out, "model_nd.png"), dpi=100)
-    plt.close(figure)
+    draw("thd_spectrum.png", "Track-mode spectrum on the SAR capacitor, 100 kHz", "frequency (kHz)",
+         "level (dBc)", [(frequencies[shown] / 1e3, levels[shown], "-", None)], limit=-70, ylim=(-160, 5), width=0.8)
+    draw("model_nd.png", "ND discharge, -2 kV, model against transistors", "time (ns)", "pad voltage (V)",
+         [(transistor_time * 1e9, transistor_pad, "-", "transistors, extracted core"),
+          (model_time * 1e9, model_pad, "--", "real-number model")], xlim=(0, 200))
     print(f"datasheet_plots: channel_rv.png, pad_cv.png, thd_spectrum.png, model_nd.png in {args.out}")
     return 0
 
