@@ -42,9 +42,21 @@ $(LAYOUT)/pad_core_drawn.spice: layout/*.tcl scripts/gds_markers.py scripts/layo
 	$(MAGIC) layout/assemble.tcl > $(LAYOUT).assembly.log 2>&1 || { tail -20 $(LAYOUT).assembly.log; exit 1; }
 	$(PYTHON) scripts/layout_figures.py --out $@
 
+# The leaves' configurations run at low priority beside the macro's, whose longest benches
+# leave cores idle towards its end; their reports are printed after it.
+LEAF_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: layout extracted $(COSIM)
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== $$config"; $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; \
+	( for config in $(LEAF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    nice -n 10 $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done ) & leaves=$$!; \
+	echo "== $(CONFIG)"; $(SIGNOFF) run $(CONFIG); status=$$?; \
+	wait $$leaves; \
+	for config in $(LEAF_CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

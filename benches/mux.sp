@@ -72,7 +72,9 @@ Bsel0 SELD0 0 V = max(V(LOGIC0), V(START))
 Rforce FORCE 0 10meg
 Rsense SENSE 0 10meg
 
-.option method=gear reltol=1e-4
+* The direct Newton step of the operating point starts from NaN somewhere in the select
+* path, and gmin stepping after it failed at ff; begun by gmin stepping it converges.
+.option method=gear reltol=1e-4 noopiter
 
 .control
 set num_threads=1

@@ -76,15 +76,16 @@ let run = 0
 
 * VDDL lost in 1 us, then left floating
 * Time steps above 5 ns stalled these runs at the switching events, so a 1 ms fall of
-* VDDL is left to a run outside this bench.
+* VDDL is left to a run outside this bench. With the drawn force tap and diode_down of
+* this revision, 5 ns stalled the first run at ss at 0.9 us and 4 ns did not.
 while const.run lt 2
   if const.run eq 0
-    tran 5n 40u uic
+    tran 4n 40u uic
   else
     alter vfast dc = 0
     alter vhold dc = 1
     alter vfloat dc = 1
-    tran 5n 60u uic
+    tran 4n 60u uic
   end
 
   let last = time[length(time) - 1]
@@ -122,7 +123,8 @@ while const.run lt 2
   if const.run eq 1
     alter vstep dc = 0
     alter vramp dc = 1
-    tran 20n 120u uic
+    * 20 ns stalled this ramp at 26 us at tt, at pad 0's forward model
+    tran 10n 120u uic
   else
     tran 1n 20u uic
   end

@@ -7,14 +7,14 @@
 * discharge, as the sense switch does
 xseries PAD TAP VSS rppd w=12u l=8.9u
 
-* 0.6 um2 of p+, the narrowest finger: the pair takes forced current from the primaries
-* and hides a missing one
+* 1.32 um2 of p+: in a pad-to-pad discharge it holds TAP within 5 V of the force switch's
+* far side; any larger and it takes forced current from the primaries and hides a missing one
 xup TAP gateup TAP VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
-+ as=0.3p ad=0.3p ps=2.6u pd=2.6u
++ as=0.66p ad=0.66p ps=5u pd=5u
 * 2 kohm soft gate tie
 xtieup gateup VDD VDD rppd w=0.5u l=3.6u
 
-* 0.6 um2 of n+, as for the p+ side
+* 0.6 um2 of n+, the narrowest finger
 xdown TAP gatedown TAP VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 + as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * 2 kohm soft gate tie

@@ -16,8 +16,9 @@ namespace eval ::diode_down_layout {
     variable gate_length 0.6
     variable pitch [expr {$stripe_width + 2 * $tap_gap + $tap_width}]
 
-    # pad and rail plates end this far either side of the gate line
-    variable plate_gap 3.0
+    # Pad and rail plates end this far either side of the gate line. At 3 um their overlap
+    # put the pad at 0.2009 pF at ss and 125 C; 4 um costs 15 mohm on each path.
+    variable plate_gap 4.0
 
     # outline: substrate tap columns between the stripes, the gate tie's slot at the east end;
     # placed beside diode_up, so the taps start at x = 41.8 um

@@ -9,7 +9,7 @@ load force_tap
 namespace eval ::tap_layout {
     variable junction_prefix force
     variable stripe_width 0.3
-    variable up_half 1.0
+    variable up_half 2.2
     variable up_gate 0.5
     variable down_half 1.0
     variable down_gate 0.6

@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -60 0 1 {lab=PAD}
 C {devices/lab_pin.sym} 20 60 0 1 {lab=TAP}
 T {200 ohm, 12 um wide for the full pad swing} -40 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=up w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.3p ad=0.3p ps=2.6u pd=2.6u
+as=0.66p ad=0.66p ps=5u pd=5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 230 20 200 {}
 N 20 290 20 320 {}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 200 0 1 {lab=TAP}
 C {devices/lab_pin.sym} 20 320 0 1 {lab=TAP}
 C {devices/lab_pin.sym} 100 260 0 1 {lab=VDD}
 C {devices/lab_pin.sym} -20 260 0 0 {lab=gateup}
-T {0.6 um2 of p+, the narrowest finger} -60 340 0 0 0.2 0.2 {}
+T {1.32 um2 of p+, holds TAP in a pad-to-pad discharge} -60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 260 0 0 {name=tieup w=0.5u l=3.6u b=0 m=1 model=rppd body=VDD spiceprefix=X}
 N 380 230 380 200 {}
 N 380 290 380 320 {}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 460 0 1 {lab=TAP}
 C {devices/lab_pin.sym} 20 580 0 1 {lab=TAP}
 C {devices/lab_pin.sym} 100 520 0 1 {lab=VSS}
 C {devices/lab_pin.sym} -20 520 0 0 {lab=gatedown}
-T {0.6 um2 of n+, as for the p+ side} -60 600 0 0 0.2 0.2 {}
+T {0.6 um2 of n+, the narrowest finger} -60 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 380 520 0 0 {name=tiedown w=0.5u l=3.6u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 N 380 490 380 460 {}
 N 380 550 380 580 {}

@@ -72,7 +72,18 @@ With the drawn path figures (0.45 ohm from the pad to the up primary) the pad pe
 | hbm_ptp_near_pos | 5.45 | 5.11 | 5.45 |
 | hbm_ptp_far_neg | 5.48 | 5.13 | 5.48 |
 
-In PS the worst device is pad_level's low selector and the force tap switch's low selector, whose gate or source sits on FTAP; pin to pin it is the force tap switch's nfet across FTAP and FORCE. A larger force pair would clamp FTAP harder but costs the missing-primary margin at ss, so the fix belongs with the path resistance. This is not fixed yet.
+In PS the worst device is pad_level's low selector and the force tap switch's low selector, whose gate or source sits on FTAP; pin to pin it is the force tap switch's nfet across FTAP and FORCE. A larger force pair clamps FTAP harder but costs some missing-primary margin, and only on the up side, which the up pair shadows.
+
+The force tap's p+ stripe is now two halves of 2.2 um (1.32 um2, drawn and kit-equivalent), in place of 0.6 um2. A separate 0.7 um2 gated junction at FTAP in the top cell did the same on the schematic but, as an undrawn device on the extracted core, was not kept. With the drawn stripe (signoff sim on the extracted core, 2026-12-23, before diode_down's plates moved and the forward models took back vj and m; the whole signoff run of 2026-12-24 read 4.955 to 4.968 V at ss and 125 C):
+
+| Bench | ss, 125 C | ss, -40 C | tt, worse temperature | ff, worse temperature |
+|---|---|---|---|---|
+| hbm_ptp_near_pos | 4.96 | 4.89 | 4.85 | 4.84 |
+| hbm_ptp_near_neg | 4.96 | 4.87 | 4.84 | 4.83 |
+| hbm_ptp_far_pos | 4.97 | 4.89 | 4.86 | 4.85 |
+| hbm_ptp_far_neg | 4.95 | 4.91 | 4.87 | 4.86 |
+
+The worst device at ss and 125 C is now the sense switch (4.96 V in near_pos), with the force switch at 4.88 V. The missing-primary shifts are 66.9 mV (up) and 52.1 mV (down) at ss, 82.4 and 68.2 mV at tt, and 111.2 and 85.4 mV at ff.
 
 The missing-primary bench is one pad's continuity path a rig: its pad core, the channel off with its pad_level cell, the force and sense switches on and lines of their own, and the SAR network in hold. Three rigs run side by side, intact, without the up primary and without the down primary; a pad core without a primary is the pad core less that transistor and its forward model, in the bench's own file. The other pads' switches on FORCE and SENSE are left out, so the bench reads the shift and not the absolute level.
 

@@ -93,8 +93,32 @@ What is left is the selector's own dead zone. The selector that makes low (the l
 turns on only once a line is a threshold below VSS, and at that moment the off nfet, whose gate is still
 at VSS, has the same gate drive and a 16 times wider channel; it passes current until low has followed the
 line. The same holds above VDD. A stiffer keeper makes this worse (the selector must then overcome it
-with the same gate drive), and a selector wider than the pass device loads the lines. The row stays on
-the pending list with this figure.
+with the same gate drive), and a selector wider than the pass device loads the lines.
+
+Attempt 2, not kept: two gates in series (8 um nfet and 16 um pfet each) with their middle node shunted to
+VSS by a 1 um nfet gated from the nfet latch's complement, and no hold capacitors, so that the gate on the
+driven line may leak while the other one has nothing across it. test_switch_off read 3.5 nA at tt, 10.1 nA
+at ss and 13.8 nA at ff (signoff sim), but test_sense_error read 1.81 mV at ff. In a copy of one on switch
+with its lines at -0.52 V, low lagged the lines by 0.44 V and the shunt, gated from low, conducted. On
+copies of test_switch_off, 32 um pfets let the off gate on a line crossing VDD pull the middle node up and
+the other gate leak 1.4 uA (ff), and with the hold capacitors kept the ss run read 15.4 uA.
+
+Attempt 3, not kept: the same pair with a 4 um pfet shunt to VDD, gated from the pfet latch's complement,
+so that an on switch whose lines are below VSS holds it off. test_switch_off read 2.8 nA at tt, 14.9 nA at
+ss and 11.2 nA at ff, test_sense_error 0.39, 0.44 and 0.79 mV, and vddl_loss met its rows at tt (signoff
+sim). The pair's middle node adds n+ of its own on the on switch, so continuity_diode_current fell to
+75.6, 67.4 and 73.9 uA (79 to 80 uA with the single gate). But static_current and vddl_fall then found no
+operating point at ss and ff, also with the forward models' vj and m restored (signal path notes, THD operating point), so the cell
+stays the single gate and the row stays open with its first figures.
+
+Convergence of the select path. On copies of vddl_fall, the single-gate cell with its high keeper
+widened from 0.5 to 0.6 um also found no operating point at ss, and with one hold capacitor at 9 um
+instead of 10 um the tt run stopped at the falling trip. The first Newton step of vddl_fall's operating
+point gives NaN with the committed cell as well, and still does with only the detector and one level
+shifter left in the deck; the kit's devices alone (rppd, rhigh, cap_cmim, hv nfet and pfet) each give a
+clean operating point at ss and -40 C. A 1 fS or 1 pS shunt on every node and a gmin of 10 pS did not let
+the operating point of the attempt-3 deck converge. So these decks converge or not on small changes
+anywhere, and a cell change here only moves the outcome. Not fixed yet.
 
 ## Detector trip on a 1 ms fall of VDDL
 
@@ -108,3 +132,19 @@ and 8 um on copies of the detector runs: the trip at ff rose to 0.43, 0.48 and 0
 rose faster (0.84, 1.04 and 1.30 V at ff, and at ss none below VDDL at 4 and 8 um) against the 1.0 V row,
 so the cell was kept. The row counted from 0.6 V stays on the pending list; vddl_slow_fall_off_after_trip
 states the time counted from the trip.
+
+Attempt 3, not kept: a comparator of VDDL against VDD/4. Four identical diode-connected pfets (0.3 um by
+50 um, each in its own well) carry one current, so each drops VDD/4 whatever its threshold (0.75 to 0.9 V
+over the corners). A 2 um by 2 um pfet pair on a 0.3 um by 200 um tail (gate on VDDL, as the old load)
+compares VDDL with that node through a 1 um by 4 um nfet mirror, a second mirror copy switched in while
+VDDL is present gives the hysteresis, a 10 um by 5 um inverted pfet lifts the tail on a VDD step, and a
+second stage (4 um nfet against a 0.3 um by 400 um load, with a 0.3 um by 50 um keeper) drives the old
+buffers. With signoff sim of that cell the release read 0.857, 0.778 and 0.939 V and the falling trip
+0.768, 0.700 and 0.830 V at tt, ss and ff (10 mismatch samples within 0.02 V), the 1 ms fall turned the
+switches off before VDDL reached 0.6 V at every corner (0 us), vddl_loss met its rows at tt, and the level
+shifter and latch rows were unchanged. But static_current then found no operating point at tt, ss or ff
+(gmin and source stepping both gave up), which converged without the keeper, and without the keeper the
+power-up glitch on the switches came back. On the way, a 40 fF MIM lift on the sense node slowed the
+release by 50 to 60 mV, a 0.3 um by 800 um tail with its gate on VSS pulled the tail to -2.4 V on a VDD
+step, and a 0.3 um by 100 um stack lost the operating point of vddl_fall at ss. The cell stays as it was,
+and the row stays open with the figure above after three attempts.

@@ -81,4 +81,4 @@ Records cleared. The layout scripts source layout/common.tcl only when its proce
 
 diode_up plates. The links and bands of diode_up read 449 mohm (pad_up) and 356 mohm (up_rail) in the records. The cell now carries a pad plate over the north ends of the stripes and a rail plate over the south ends, each from Metal3 up to TopMetal2, with Metal2 only on each net's own fingers, so the two nets never run side by side above Metal1. The plates stop 7 um either side of the gate line, and TopMetal1 and TopMetal2 draw back another 2 um there, because the facing plate edges cost the most capacitance. `make layout` then reads 274 mohm (pad_up) and 217 mohm (up_rail). Magic's wiring capacitance on PAD is 40.1 fF against 40.3 fF before, and `signoff run` reads 0.205 / 0.220 / 0.192 pF at tt / ss / ff (0.205 / 0.220 / 0.192 before), so the cell still fails its 0.20 pF row at ss, as it did before. Plates 1 um from the gate line read 173 and 145 mohm at 64 fF, and 3 um with the setback read 210 and 172 mohm at 45 fF. Most of the rest is the Metal1 fingers, which carry the junction current to the plate edges (93 mohm and 99 mohm).
 
-diode_down plates. Plates from Metal3 cut Magic's PAD capacitance from 51 fF to 38 to 41 fF but raised pad_down, and Metal2 plates 1.5 um from the gate line read 177 and 189 mohm at 54 fF. The cell keeps its Metal2 plates 3 um from the gate line.
+diode_down plates. Plates from Metal3 cut Magic's PAD capacitance from 51 fF to 38 to 41 fF but raised pad_down, and Metal2 plates 1.5 um from the gate line read 177 and 189 mohm at 54 fF. The cell kept its Metal2 plates 3 um from the gate line until the crossings run read 0.2009 pF at ss and 125 C against 0.20 pF. At 3.3 um the diode bench read 0.2001 pF there, and at 4 um 0.1989 pF, with pad_down at 203 mohm and down_rail at 213 mohm (188 and 200 before). In hbm_nd at ss and 125 C the peak rose from 5.39 V to 5.43 V and the device stress from 4.972 V to 4.974 V (signoff sim of the diode and hbm_nd benches, 2026-12-23, before the forward models took back vj and m). The plates now stop 4 um from the gate line.

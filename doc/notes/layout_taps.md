@@ -32,10 +32,10 @@ PAD and TAP run Metal1 to Metal3 over the whole contact column of the resistor's
 |---|---|---|---|---|---|
 | sense_up, p+ | 1.0 um | 1.5 um | 0.5 um | 3.0 um2 | 3.0 um2 |
 | sense_down, n+ | 1.0 um | 1.25 um | 0.6 um | 2.5 um2 | 2.5 um2 |
-| force_up, p+ | 0.3 um | 1.0 um | 0.5 um | 0.6 um2 | 0.6 um2 |
+| force_up, p+ | 0.3 um | 2.2 um | 0.5 um | 1.32 um2 | 1.32 um2 |
 | force_down, n+ | 0.3 um | 1.0 um | 0.6 um | 0.6 um2 | 0.6 um2 |
 
-Both long edges of every half face a tap column 0.99 um away, and every stripe is narrower than the kit's 1.26 um, so its kit-equivalent area equals its drawn area. The ends of the stripes lie 1.06 um to 1.56 um from the tap rows and are not counted. The drawn sizes are those of the cells' netlists (w, l, as, ad, ps and pd), which were left as they were. The 0.3 um force stripes hold one column of contacts, 0.07 um inside the diffusion on each side.
+Both long edges of every half face a tap column 0.99 um away, and every stripe is narrower than the kit's 1.26 um, so its kit-equivalent area equals its drawn area. The ends of the stripes lie 0.36 um (force_up) to 1.56 um from the tap rows and are not counted. The drawn sizes are those of the cells' netlists (w, l, as, ad, ps and pd), which were left as they were. The 0.3 um force stripes hold one column of contacts, 0.07 um inside the diffusion on each side.
 
 ## Capacitance and series resistance
 

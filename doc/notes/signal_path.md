@@ -110,6 +110,8 @@ Channel capacitance past its limit. The first selectors (2 um to each rail, 8 um
 Capacitor on the well node. A 10 um x 10 um inverted nfet on well_high, to keep the parked wells still while an off pad swings, brought the mux error from 0.15 mV back to 0.04 mV at tt, but the operating point of the THD bench then failed at ss, -40 C ("timestep too small" in the transient operating point), as MIM capacitors on the test switch's keeper nodes did before. It was removed; the mux error stays at 0.15 mV against 0.4 mV.
 
 
+Channel hot at the lowest supply. The crossings run found channel_drc_ps at 61.2 ps (ss) and 68.8 ps (ff), both at 125 C and 3.0 V. The nfet loses more to heat than the pfet, so hot the peak moves to about 0.5 V, just before the pfet turns on, and the lowest resistance is the pfet alone at the top. Cold, the peak stays near 1.9 V where the nfet cuts off, so a plain ratio change only trades the two (11.5 um gave 58.7 ps at ss and 61.5 ps at ff hot, on edited copies of the deck). Attempt 1, not kept: an 11.25 um nfet and a 36 um pfet of 24 fingers of 1.5 um in three rows, which the kit's model gives about 4% more conductance for the same gate, with 0.5 um well ties, which take about 6 fF off the channel. switch_rv read 48.5 ps at ss hot and 58.2 ps at ff hot (30.4, 58.0 and 48.6 ps at tt, ss and ff, channel_c_pf at most 0.335 pF), pad capacitance 1.02 to 1.06 pF and THD -78.0 dBc at tt and ff (signoff sim). But in the whole signoff run with it the operating points of thd, mux and vddl_fall at ss failed, and those of static_current and thd at ss had failed in single runs before the forward models' vj and m were restored, so the channel stays as it was. An nfet in the kit's isolated p-well with its body on the signal reached about 50 ps on edited copies of the deck, with channel_c_pf at the 0.35 pF limit at ff, and was not taken because it changes the off state and the discharge paths.
+
 ## Operating point of the THD bench at ss
 
 The clean-clone CI run of 2026-12-23 (commit 63a21cf) found no operating point for thd at ss, although
@@ -118,4 +120,13 @@ precision of the merged clamp's perimeters (1.12383e-05 against 1.12383333e-05),
 of the whole macro at -40 C is marginal enough for such a change to tip it. A nodeset at mid-supply on
 AOUT and the SAR capacitor let the transient's operating point converge on short copies of that run's
 decks at ss, tt, ff and ss at 125 C, but the next clean-clone run (commit a40e0cc) failed thd at ss in
-the same way with the nodeset in place. Not fixed yet.
+the same way with the nodeset in place.
+
+The cause was in the forward models, not in the bench. The pad core's copies of the kit's ESD diodes
+had dropped vj and m along with the charge terms, but in the kit's diode those two also set the
+recombination current's generation factor, so that term ran on the simulator's defaults. With vj and m
+back (cells/esd_forward.lib) the operating point of the same deck at ss and -40 C converges (dynamic gmin
+stepping, a copy of the failing deck with the current netlists), and the test_sense deck at ss, which had
+stopped at 0.89 us with a time step too small at a secondary's forward model, runs through. A bench that
+ramped the supplies from zero in 5 us was tried first: its operating point was trivial, but the clamps
+fired on the ramp, drew 2.7 A from the ideal supply, and the run stopped at 7.4 us at the same models.
