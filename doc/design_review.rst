@@ -191,8 +191,9 @@ Review of the schematic macro, and of the layout plan
        slowed most (vddl_loss 26 minutes a corner), so the project signs off its own extraction of
        the rail clamp with the identical fingers merged into kit devices with m (8 devices a clamp
        against 243): hbm_nd at ss 24 s wall with the same peak, vddl_loss 9.6 minutes, the macro
-       configuration 19.8 minutes wall. A full .ci/run under 30 minutes is not shown yet.
-     - run times in the README; ``tests/test_merge_fingers.py``; pending item ci_time
+       configuration 19.8 minutes wall. With the leaf configurations beside the macro's, the
+       clean-clone .ci/run of commit 1c37c35 took 25.3 minutes.
+     - run times in the README; ``tests/test_merge_fingers.py``
    * - V4
      - The assembly had no DRC, LVS or extraction of its own.
      - major

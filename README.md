@@ -78,23 +78,24 @@ The discharge, capacitance and every other row that a drawn leaf takes part in n
 protection core: the leaves from their layout (capacitance only, the gated junctions with their drawn
 junction areas), pad_core with the path resistances and forward-model areas computed from the drawn
 GDS and the assembly's extracted wiring on PAD; the channels, shifters, detector, decode and test
-switches stay schematic. The main figures below come from a `signoff run signoff/budpadguard.toml` of
-this tree (commit e3ac342 with its benches' port changes) on 2026-12-23, at tt, ss and ff; the
-configuration ended SIGNOFF OPEN with the failing items on signoff/pending.
+switches stay schematic. The main figures below come from the clean-clone `.ci/run` of commit 1c37c35
+on 2026-12-24 (empty HOME), at tt, ss and ff; the macro's configuration ended SIGNOFF OPEN with the
+failing items on signoff/pending, and every leaf configuration SIGNOFF PASS. doc/datasheet.md lists every
+row of that run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | PS peak pad voltage, 2 ns to 1 us | at most 7 V | 5.51 V | ss, 125 C |
-| ND peak pad voltage, 2 ns to 1 us | at most 7 V | 5.39 V | ss, 125 C |
+| ND peak pad voltage, 2 ns to 1 us | at most 7 V | 5.43 V | ss, 125 C |
 | Pad capacitance, 1 MHz, VDD/2 | at most 1.2 pF | 1.07 pF | ss |
-| Track-mode THD | at most -70 dBc | -74.1 dBc | ss |
+| Track-mode THD | at most -70 dBc | -73.2 dBc | ss |
 | Test-mode sense error | at most 1 mV | 0.74 mV | ff |
 | Each channel in turn onto AOUT | at most 0.4 mV | 0.18 mV | ss |
 | Static current, 125 C fast | at most 10 uA | 0.38 uA | ff |
 | Clamp on-time | at least 600 ns | 1834 ns | ff |
 | Ramp clamp current | at most 5 mA | 0.25 mA | ff |
-| Device stress, PS and ND | at most 5.0 V | 4.96 V | ss, 125 C |
-| Device stress, pin to pin | at most 5.0 V | 5.21 V, not met | ss, 125 C |
+| Device stress, PS and ND | at most 5.0 V | 4.97 V | ss, 125 C |
+| Device stress, pin to pin | at most 5.0 V | 4.97 V | ss, 125 C |
 | Current reaching an open pad's primaries | at least 90 uA | 72.6 uA, not met | ss |
 | A missing primary's shift of the sensed voltage | at least 50 mV | 52.1 mV | ss |
 | diode_up with its own wiring, VDD/2 | at most 0.20 pF | 0.2195 pF, not met | ss |
@@ -210,6 +211,11 @@ same commit and benches (`signoff sim` and `signoff run` here, 2026-12-23): hbm_
 temperatures, 24 s wall (ND peak 5.39 V, as before), vddl_loss at tt 9.6 minutes (off time 2.93 us, as
 before), and `signoff run signoff/budpadguard.toml` 19.8 minutes wall and 119 CPU minutes, while three
 other jobs shared the machine.
+
+With the leaf configurations running at low priority beside the macro's (`make signoff`), the clean-clone
+`.ci/run` of commit 1c37c35 took 25.3 minutes wall and 130 CPU minutes on 8 cores (2026-12-24, empty HOME),
+with the macro's spec group at 1261 s and its planted faults at 210 s. The longest single run is thd at ss,
+about 17 CPU minutes.
 
 ## Running it
 
