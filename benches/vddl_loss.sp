@@ -76,8 +76,8 @@ let run = 0
 
 * VDDL lost in 1 us, then left floating
 * Time steps above 5 ns stalled these runs at the switching events, so a 1 ms fall of
-* VDDL is left to a run outside this bench. With the drawn force tap and diode_down of
-* this revision, 5 ns stalled the first run at ss at 0.9 us and 4 ns did not.
+* VDDL is left to a run outside this bench. Since the force tap's
+* p+ grew to 1.32 um2, 5 ns stalled the first run at ss at 0.9 us, and 4 ns does not.
 while const.run lt 2
   if const.run eq 0
     tran 4n 40u uic

@@ -8,7 +8,8 @@
 xseries PAD TAP VSS rppd w=12u l=8.9u
 
 * 1.32 um2 of p+: in a pad-to-pad discharge it holds TAP within 5 V of the force switch's
-* far side; any larger and it takes forced current from the primaries and hides a missing one
+* far side (0.6 um2 let 5.2 V through); a larger pair takes more of the forced current from the
+* primaries and narrows a missing one's shift
 xup TAP gateup TAP VDD sg13_hv_pmos w=0.3u l=0.5u ng=1
 + as=0.66p ad=0.66p ps=5u pd=5u
 * 2 kohm soft gate tie

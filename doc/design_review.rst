@@ -73,7 +73,8 @@ First review
      - major
      - Sense taps behind their own rppd and pair; a stress figure in every discharge bench.
      - own rows ``hbm_*_stress`` (``stress_v`` of every discharge bench, at most 5.0 V, pin to pin
-       against the nearest and the farthest pad in both polarities)
+       against the nearest and the farthest pad in both polarities); met at 4.955 to 4.968 V at ss,
+       125 C since the force tap's p+ grew to 1.32 um2 (clean-clone CI run of 1c37c35)
    * - R7
      - Level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V: the input nfet has 0.27 V of overdrive
        against a stronger latch pfet and may not flip.

@@ -55,7 +55,7 @@ On-resistance at ss is 216 ohm at 0.2 V, 650 ohm at mid-supply and 410 ohm at VD
 
 ## Design failures met
 
-Time steps in the VDDL-loss bench. With the maximum time step at 20 ns or more, the whole-macro runs stopped at switching events with a time step too small at the pad's forward diode models (a 1 ms fall at ss with 20 ns steps and at tt with 50 and 100 ns, and a floating VDDL at ss with 20 ns). A 100 us VDD ramp, which keeps the rail clamps off, did not cure it. The bench keeps 5 ns steps and runs the 1 us fall and the floating case only.
+Time steps in the VDDL-loss bench. With the maximum time step at 20 ns or more, the whole-macro runs stopped at switching events with a time step too small at the pad's forward diode models (a 1 ms fall at ss with 20 ns steps and at tt with 50 and 100 ns, and a floating VDDL at ss with 20 ns). A 100 us VDD ramp, which keeps the rail clamps off, did not cure it. The bench kept 5 ns steps and runs the 1 us fall and the floating case only. Once the force tap's p+ grew to 1.32 um2, the 1 us fall stalled at 0.9 us at ss with 5 ns steps, and the 100 us VDD ramp at 26 us at tt with 20 ns steps, both at pad 0's forward models, so those runs now take 4 ns and 10 ns (checked on copies at tt, ss and ff, then in the clean-clone CI run of 1c37c35).
 
 Operating point of the macro at ss. With 150 fF MIM capacitors on the test switches' high and low nodes the operating point of the whole macro failed at ss (gmin and source stepping both gave up), although the capacitors carry no DC current. The keepers' capacitors are now inverted hv transistors and the operating point converges at every corner.
 

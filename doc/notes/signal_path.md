@@ -130,3 +130,10 @@ stepping, a copy of the failing deck with the current netlists), and the test_se
 stopped at 0.89 us with a time step too small at a secondary's forward model, runs through. A bench that
 ramped the supplies from zero in 5 us was tried first: its operating point was trivial, but the clamps
 fired on the ramp, drew 2.7 A from the ideal supply, and the run stopped at 7.4 us at the same models.
+
+The mux bench's operating point failed at ff in a whole run of the same tree, after the direct Newton
+step had started from NaN in the select path. Skipping that step (`noopiter`, so that the solution starts
+with gmin stepping) converged on copies at tt, ss and ff, and mux met its rows at every corner in the
+clean-clone CI run of 1c37c35. The same option lost the operating point of pad_capacitance at ss on a
+copy, so it is set in the mux bench alone. The cause of the NaN is open (operating_point_robustness on the
+pending list).
