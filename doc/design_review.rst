@@ -209,3 +209,9 @@ Review of the schematic macro, and of the layout plan
      - Via arrays are counted level by level; diode_up's plates stop 7 um short of the gate line,
        trading 60 mohm for 24 fF (doc/notes/layout_junctions.md).
      - ``pad_capacitance`` on the extracted core; own row ``primary_up_capacitance`` (not met)
+   * - V6
+     - Bare floating VDDL: a VDD step lifts it through the detector's load pfet; channel 0 and TEST
+       turn on.
+     - major
+     - Datasheet: hold an absent VDDL at 0 V or on core decoupling and leakage.
+     - ``vddl_loss`` (100 pF, 100 kohm)

@@ -39,7 +39,9 @@ forward junction into a rail and the four clamps, which share it through the rai
 | VSS | ground | 0 V | ground and substrate |
 
 Each select and TEST goes through its own level shifter. A detector in the VDD domain resets every shifter
-while VDDL is below about 0.6 V, so every channel and test switch is off at power-up or after VDDL is lost.
+while VDDL is below about 0.6 V, so every channel and test switch is off at power-up or after VDDL is lost,
+provided an absent VDDL is held at 0 V or keeps its core domain's decoupling and leakage on it (see the
+datasheet, section "Power-up and VDDL sequencing").
 The selects must be one-hot with a break-before-make gap of at least the shifter delay (under 5 ns at every
 corner, see below). In test mode the selected channel stays on, the force switch ties AOUT to FORCE and the
 selected pad's sense switch ties its sense tap to SENSE, so a current forced on FORCE crosses the channel

@@ -60,10 +60,16 @@ hundreds of microamps until its gate selector follows the line. This is listed a
 VDD may come up before, with or after VDDL. A detector in the VDD domain resets every level shifter
 and holds every channel and test switch off while VDDL is absent. Its falling trip lies between 0.42 V (ff,
 125 C) and 0.64 V (ss, -40 C), with 0.23 V to 0.31 V of hysteresis, and its release is below 0.9 V at
-every corner. After VDDL is lost (in 1 us, or left floating), every switch is off within 5.5 us of VDDL
-falling through 0.6 V. For a slow fall (1 ms), the switches go off within 1 ns of the detector's trip, which
-at ff and 125 C is about 100 us after VDDL passes 0.6 V. During a 10 ns VDD step or a 100 us VDD ramp
-without VDDL, no switch is enabled.
+every corner.
+
+While VDDL is absent it must be held at 0 V or keep its core domain's own decoupling and leakage on it
+(the benches use 100 pF and 100 kohm). A VDDL left floating with only a few gates on it is lifted past
+the detector's release by a VDD step, and the selected switches then turn on.
+
+After VDDL is lost (in 1 us, or cut off and left floating with that decoupling and leakage on it), every
+switch is off within 5.5 us of VDDL falling through 0.6 V. For a slow fall (1 ms), the switches go off
+within 1 ns of the detector's trip, which at ff and 125 C is about 100 us after VDDL passes 0.6 V. During
+a 10 ns VDD step or a 100 us VDD ramp with VDDL held at 0 V, no switch is enabled.
 
 The select logic must hold every select low for at least twice the level shifter's delay between one
 channel and the next. The shifter's worst delay is 3.6 ns (ss, -40 C, VDD 3.6 V, VDDL 1.08 V), and the
