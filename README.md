@@ -218,10 +218,10 @@ With the leaf configurations running at low priority beside the macro's (`make s
 `.ci/run` of commit 1c37c35 took 25.3 minutes wall and 130 CPU minutes on 8 cores (2026-12-24, empty HOME),
 with the macro's spec group at 1261 s and its planted faults at 210 s. The longest single run is thd at ss,
 about 17 CPU minutes.
-The clean-clone `.ci/run` of commit 0006361, whose circuits and benches are those of 1c37c35, took
-31.1 minutes wall and 165.7 CPU minutes (2026-12-24, empty HOME, timed with bash's `time`), with the spec
-group at 1504 s and the planted faults at 306 s: over the 150 CPU minutes the project allows CI, so CI
-time stands in signoff/pending.
+The clean-clone `.ci/run` of commit 0248f8e, whose circuits and benches are those of 1c37c35, took
+30.7 minutes wall and 166.5 CPU minutes (2026-12-24, empty HOME, timed with bash's `time`), with the spec
+group at 1527 s and the planted faults at 263 s. That is over the 150 CPU minutes the project allows CI,
+so CI time stands in signoff/pending. `.ci/run` prints its own CPU time as its last line.
 
 ## Running it
 

@@ -63,8 +63,8 @@ and holds every channel and test switch off while VDDL is absent. Its falling tr
 every corner.
 
 While VDDL is absent it must be held at 0 V or keep its core domain's own decoupling and leakage on it
-(the benches use 100 pF and 100 kohm). A VDDL left floating with only a few gates on it is lifted past
-the detector's release by a VDD step, and the selected switches then turn on.
+(the VDDL-loss bench uses 100 pF and 100 kohm). A VDDL left floating with only a few gates on it is
+lifted past the detector's release by a VDD step, and the selected switches then turn on.
 
 After VDDL is lost (in 1 us, or cut off and left floating with that decoupling and leakage on it), every
 switch is off within 5.5 us of VDDL falling through 0.6 V. For a slow fall (1 ms), the switches go off

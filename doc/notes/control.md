@@ -2,7 +2,7 @@
 
 Figures in this note come from `signoff sim` runs of the named benches on the schematic (no layout exists yet), at the corner given, on the cells as they stood when the paragraph was written. The README's table holds the figures of the latest whole run.
 
-The select and test inputs arrive at VDDL from core logic. Each goes through its own level shifter, whose complementary outputs drive a channel's gate drivers and the test switches' logic at VDD. One VDDL-present detector resets every shifter while VDDL is missing, so every channel and test switch is off at power-up without VDDL and after VDDL is lost. The test switches tie the selected pad to FORCE and SENSE and stay off when a line is driven past a rail in a diode continuity test.
+The select and test inputs arrive at VDDL from core logic. Each goes through its own level shifter, whose complementary outputs drive a channel's gate drivers and the test switches' logic at VDD. One VDDL-present detector resets every shifter while VDDL is missing, so every channel and test switch is off at power-up without VDDL and after VDDL is lost, as long as an absent VDDL is held as the datasheet's section "Power-up and VDDL sequencing" requires. The test switches tie the selected pad to FORCE and SENSE and stay off when a line is driven past a rail in a diode continuity test.
 
 ## Level shifter
 
