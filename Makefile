@@ -3,6 +3,8 @@
 CONFIG  := signoff/budpadguard.toml
 CORNER  ?= tt
 TEMP    ?= 27
+# iverilog takes TEMP from the environment as its scratch folder
+unexport TEMP
 MODE    ?= PS
 SIGNOFF ?= signoff
 PYTHON  ?= python3
@@ -19,13 +21,13 @@ COSIM   := build/logic/select_cosim.vvp
 
 .PHONY: sim hbm bench unit layout extracted signoff pending test model-check model-decay crossings plots clean
 
-sim: $(COSIM)
+sim: layout extracted $(COSIM)
 	$(SIGNOFF) sim $(CONFIG) mux --corner $(CORNER) --at temp=$(TEMP)
 
-hbm:
+hbm: layout extracted
 	$(SIGNOFF) sim $(CONFIG) $(hbm_bench) --corner $(CORNER)
 
-bench: $(COSIM)
+bench: layout extracted $(COSIM)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
