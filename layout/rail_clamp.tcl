@@ -110,6 +110,10 @@ proc rail_clamp_draw::draw {} {
     # rows (x 1.5 to 52.4) and the drivers (x 54.5 to 78.5) under them
     set vss_band {47.5 71.75}
     set vdd_band {74.15 98.0}
+    # The VSS band's TopMetal2 stops 5 um short of the VDD band's: both are wider than
+    # 5 um and run side by side for the whole rail (TM2.bR); its TopMetal1 keeps the
+    # full band
+    set vss_top2 [expr {[lindex $vdd_band 0] - 5.0}]
 
     # VSS column: diode_down and the small cells reach the VSS band on TopMetal1 through
     # a gap in the VDD band's TopMetal1, under its TopMetal2; the VDD band's TopMetal1
@@ -121,8 +125,8 @@ proc rail_clamp_draw::draw {} {
     # rails
     lassign $vss_band y0 y1
     paint_box metal6 0 $y0 80 $y1
-    paint_box metal7 0 $y0 80 $y1
-    record strip rail_vss metal7 0 $y0 80 $y1 x
+    paint_box metal7 0 $y0 80 $vss_top2
+    record strip rail_vss metal7 0 $y0 80 $vss_top2 x
     record strip rail_vss metal6 0 $y0 80 $y1 x
     lassign $vdd_band y0 y1
     paint_box metal7 0 $y0 80 $y1
@@ -422,7 +426,7 @@ proc rail_clamp_draw::draw {} {
     paint_box via5 76.3 74.6 78.3 84.0
 
     # TopVia2 last, 0.3 um in from the cell edge to keep 1.06 um to an abutted cell
-    paint_box via6 0.3 [lindex $vss_band 0] 79.7 [lindex $vss_band 1]
+    paint_box via6 0.3 [lindex $vss_band 0] 79.7 $vss_top2
     paint_box via6 0.3 [lindex $vdd_band 0] [lindex $vdd_west 1] [lindex $vdd_band 1]
     paint_box via6 [lindex $vdd_east 0] [lindex $vdd_band 0] 79.7 [lindex $vdd_band 1]
 

@@ -7,13 +7,13 @@ The rail clamp leaf (layout/rail_clamp.tcl) is drawn in Magic from the kit's gen
 | Region | x (um) | y (um) | Contents |
 |---|---|---|---|
 | VDD band | 0 to 80 | 74.15 to 98.0 | TopMetal1 and TopMetal2 with a TopVia2 array between |
-| VSS band | 0 to 80 | 47.5 to 71.75 | the same |
+| VSS band | 0 to 80 | 47.5 to 71.75 | the same, with TopMetal2 only up to 69.15 |
 | clamp | 1.5 to 52.4 | 48.9 to 97.0 | four rows of one 50-finger hv nfet, under both bands |
 | drivers | 54.5 to 78.5 | 55.0 to 97.3 | nfets under the VSS band, pfets under the VDD band |
 | timer capacitor | 1.6 to 46.4 | 1.6 to 46.4 | four cap_cmim units, south of the bands |
 | timer resistor | 47.7 to 64.3 | 1.6 to 35.6 | one rhigh of 16 segments |
 
-The bounding box is x 0 to 80, y 1.6 to 98.0. Every shape but the bands and their TopVia2 arrays stays at least 1.5 um inside x 0 to 80. The TopVia2 arrays start 0.3 um in from the cell edge, so the arrays of two abutted leaves are 1.6 um apart (TV2.b asks for 1.06 um).
+The bands' TopMetal2 stand 5 um apart (TM2.bR: lines wider than 5 um side by side over more than 50 um), so the VSS band's TopMetal2 and its TopVia2 array stop at y 69.15 and its TopMetal1 keeps the full band. The bounding box is x 0 to 80, y 1.6 to 98.0. Every shape but the bands and their TopVia2 arrays stays at least 1.5 um inside x 0 to 80. The TopVia2 arrays start 0.3 um in from the cell edge, so the arrays of two abutted leaves are 1.6 um apart (TV2.b asks for 1.06 um).
 
 The area x 64.5 to 76 by y 4 to 37.5 is empty on every layer, and TopMetal2 is free south of the VSS band. The only metal that crosses the rest of the south region is the VDD strap on Metal5 (x 76.3 to 78.3), its feed from the resistor along y 2.1 to 3.1, and the timer track on Metal4 (y 38 to 39, then x 75.0 to 75.6 up to the buses).
 
@@ -50,7 +50,7 @@ The via counts are read from the GDS inside the recorded boxes. The bar figure i
 
 The records list every contact and via array of the two segments and the Metal4 and Metal5 bars as strips. scripts/layout_figures.py puts strips side by side in series and treats each at its full length, so it reads the 16 bars of a segment as 6.1 ohm. The figure of the path is the 31 mohm above. The finger stripes and collectors are not recorded as strips for the same reason.
 
-One 80 um cell of rail is 23 mohm for VDD and 22.5 mohm for VSS (TopMetal1 and TopMetal2 in parallel).
+One 80 um cell of rail is 24.1 mohm for VSS (TopMetal1 and TopMetal2 in parallel, from the records of `make layout`); for VDD see the VSS column below.
 
 ## Timer
 
@@ -79,6 +79,7 @@ The limit is 3.0 V. The bench forces 0.33 A into VDD with the timer held at VSS,
 - Rows that shared one tap ring side put the two rings' contacts 0.1 um apart: 435 Cnt.b and 3 M1.b errors in the first full run. The rows now stand 12.02 um apart and their rings are joined on Metal1.
 - Gate pads that the generator puts Via1 on but that no bar joined were below the Metal2 minimum area (37 M2.d errors, first full run). Every device now has a bar over both pad rows.
 - The timer island's Via4 array filled its Metal4 box (V4.c1), and the 240 um pfet's gate drop was 0.16 um from its own Metal2 stripes (M2.b). The island's Metal4 is 0.1 um larger and the drop is no taller than the gate bar.
+- TM2.bR: the bands' TopMetal2, both wider than 5 um, stood 2.4 um apart along the whole rail. The VSS band's TopMetal2 now stops 5 um below the VDD band (VSS rail 24.1 mohm a cell, 22.5 mohm before). The kit's KLayout deck as installed (run_drc.py, recommended rules on) gives no TM2.bR marker for such a pair, and `signoff run` passed it; a KLayout space check of TopMetal2 over runs longer than 50 um finds it.
 - The bench never used the corner's supply, which signoff refuses without a reason. The row now says that the clamp is driven by a current source.
 
 ## VSS column through the VDD band
