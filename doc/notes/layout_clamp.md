@@ -50,7 +50,7 @@ The via counts are read from the GDS inside the recorded boxes. The bar figure i
 
 The records list every contact and via array of the two segments and the Metal4 and Metal5 bars as strips. scripts/layout_figures.py puts strips side by side in series and treats each at its full length, so it reads the 16 bars of a segment as 6.1 ohm. The figure of the path is the 31 mohm above. The finger stripes and collectors are not recorded as strips for the same reason.
 
-One 80 um cell of rail is 24.1 mohm for VSS (TopMetal1 and TopMetal2 in parallel, from the records of `make layout`); for VDD see the VSS column below.
+One 80 um cell of rail is 24.1 mohm for VSS (TopMetal1 and TopMetal2 in parallel; drawn layout, records of `make layout` on 2026-12-25); for VDD see the VSS column below.
 
 ## Timer
 
@@ -79,7 +79,7 @@ The limit is 3.0 V. The bench forces 0.33 A into VDD with the timer held at VSS,
 - Rows that shared one tap ring side put the two rings' contacts 0.1 um apart: 435 Cnt.b and 3 M1.b errors in the first full run. The rows now stand 12.02 um apart and their rings are joined on Metal1.
 - Gate pads that the generator puts Via1 on but that no bar joined were below the Metal2 minimum area (37 M2.d errors, first full run). Every device now has a bar over both pad rows.
 - The timer island's Via4 array filled its Metal4 box (V4.c1), and the 240 um pfet's gate drop was 0.16 um from its own Metal2 stripes (M2.b). The island's Metal4 is 0.1 um larger and the drop is no taller than the gate bar.
-- TM2.bR: the bands' TopMetal2, both wider than 5 um, stood 2.4 um apart along the whole rail. The VSS band's TopMetal2 now stops 5 um below the VDD band (VSS rail 24.1 mohm a cell, 22.5 mohm before). The kit's KLayout deck as installed (run_drc.py, recommended rules on) gives no TM2.bR marker for such a pair, and `signoff run` passed it; a KLayout space check of TopMetal2 over runs longer than 50 um finds it.
+- TM2.bR: the bands' TopMetal2, both wider than 5 um, stood 2.4 um apart along the whole rail. The VSS band's TopMetal2 now stops 5 um below the VDD band (VSS rail 24.1 mohm a cell against 22.5 mohm at commit 18b6a4a, drawn layout, records of `make layout` on 2026-12-25). The kit's KLayout deck as installed (run_drc.py, recommended rules on) gives no TM2.bR marker for such a pair, and `signoff run` passed it; a KLayout space check of TopMetal2 over runs longer than 50 um finds it.
 - The bench never used the corner's supply, which signoff refuses without a reason. The row now says that the clamp is driven by a current source.
 
 ## VSS column through the VDD band
