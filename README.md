@@ -221,13 +221,17 @@ about 17 CPU minutes.
 The clean-clone `.ci/run` of commit 0248f8e, whose circuits and benches are those of 1c37c35, took
 30.7 minutes wall and 166.5 CPU minutes (2026-12-24, empty HOME, timed with bash's `time`), with the spec
 group at 1527 s and the planted faults at 263 s. That is over the 150 CPU minutes the project allows CI,
-so CI time stands in signoff/pending. `.ci/run` prints its own CPU time as its last line.
+so CI time stands in signoff/pending. `.ci/run` prints its own CPU time as its last line: 182.1 minutes
+for the clean-clone run of commit 1d3a730 (2026-12-25, empty HOME, 36.5 minutes wall, spec group 1813 s).
+The specification's three commands, which `.ci/run` now runs first, took 6.2 CPU minutes together
+here (`make` of each on a built tree, 2026-12-25).
 
 ## Running it
 
 On a fresh machine with the tools below, from a clone of this repository:
 
-    bash .ci/run                   # what CI runs: unit tests, the whole sign-off, the open items
+    bash .ci/run                   # what CI runs: the specification's three commands (sim, hbm ND at ss,
+                                   # model-check at ff), unit tests, the whole sign-off, the open items
     make sim CORNER=tt TEMP=27     # the main function: each channel in turn onto AOUT
 
 `make hbm MODE=PS CORNER=tt` runs one discharge bench (PS, NS, PD or ND), `make bench BENCH=thd CORNER=ss`
